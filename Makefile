@@ -1,0 +1,43 @@
+# coif: views and sign-off
+
+PYTHON ?= python3
+BUILD ?= build
+CONFIGS := signoff/coif.toml
+SOURCES := $(shell find coif -name '*.py')
+TOOLS := ngspice magic netgen klayout signoff
+
+.PHONY: all views deps tools test check-centroid clean
+
+all: views
+
+# install the Python packages the generators import
+deps:
+	@$(PYTHON) -c "import gdstk, numpy" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --root-user-action=ignore gdstk numpy || \
+	  { echo "missing: the Python packages gdstk and numpy for $(PYTHON)"; exit 1; }
+
+tools:
+	@missing=""; for tool in $(TOOLS); do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
+	  if [ -n "$$missing" ]; then echo "missing on PATH:$$missing"; exit 1; fi
+	@[ -n "$$PDK_ROOT" ] && [ -d "$$PDK_ROOT/sky130A" ] || { echo "missing: PDK_ROOT with sky130A"; exit 1; }
+
+views: deps $(BUILD)/coif/.built
+
+$(BUILD)/coif/.built: $(SOURCES)
+	$(PYTHON) -m coif.library $(BUILD)/coif
+	@touch $@
+
+check-centroid: views
+	$(PYTHON) -m coif.checks.centroid $(BUILD)/coif/coif_pair.gds da db
+	$(PYTHON) -m coif.checks.centroid $(BUILD)/coif/coif_mirror.gds ref out
+
+test: views tools
+	@$(PYTHON) -c "import pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --root-user-action=ignore pytest || \
+	  { echo "missing: pytest for $(PYTHON)"; exit 1; }
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+
+clean:
+	rm -rf $(BUILD)

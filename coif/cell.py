@@ -1,0 +1,144 @@
+"""Cell: geometry, devices and pins, and the three views."""
+
+from pathlib import Path
+
+import gdstk
+
+from .shapes import Rect, bounding
+from .tech import LAYERS, LABEL, PIN, DBU_UM
+
+
+def um(nm):
+    """Format a length in nm as um for a netlist or pin list."""
+    text = f"{nm / 1000:.3f}".rstrip("0").rstrip(".")
+    return text or "0"
+
+
+class Device:
+    """One kit device with its terminal nets, in the kit's terminal order."""
+
+    def __init__(self, name, model, nodes, **params):
+        self.name = name
+        self.model = model
+        self.nodes = list(nodes)
+        self.params = params
+
+    def renamed(self, prefix, nets):
+        nodes = [nets.get(node, f"{prefix}_{node}") for node in self.nodes]
+        return Device(f"{prefix}_{self.name}", self.model, nodes, **self.params)
+
+    def line(self):
+        values = " ".join(f"{key}={_value(value)}" for key, value in self.params.items())
+        return f"X{self.name} {' '.join(self.nodes)} {self.model} {values}".rstrip()
+
+
+def _value(value):
+    if isinstance(value, int):
+        return um(value)
+    return str(value)
+
+
+class Pin:
+    def __init__(self, name, direction, layer, rect):
+        self.name = name
+        self.direction = direction
+        self.layer = layer
+        self.rect = rect
+
+
+class Cell:
+    def __init__(self, name):
+        self.name = name
+        self.shapes = []
+        self.devices = []
+        self.pins = []
+        self.ports = []
+
+    # geometry
+    def add(self, layer, rect):
+        if layer not in LAYERS:
+            raise KeyError(f"unknown layer {layer}")
+        if not isinstance(rect, Rect):
+            rect = Rect(*rect)
+        self.shapes.append((layer, rect))
+        return rect
+
+    def add_all(self, layer, rects):
+        for rect in rects:
+            self.add(layer, rect)
+
+    def layer(self, name):
+        return [rect for layer, rect in self.shapes if layer == name]
+
+    def bbox(self, layers=None):
+        rects = [rect for layer, rect in self.shapes if layers is None or layer in layers]
+        return bounding(rects)
+
+    # devices and pins
+    def device(self, name, model, nodes, **params):
+        if any(dev.name == name for dev in self.devices):
+            raise ValueError(f"{self.name}: device {name} twice")
+        dev = Device(name, model, nodes, **params)
+        self.devices.append(dev)
+        return dev
+
+    def pin(self, name, direction, layer, rect):
+        if layer not in PIN:
+            raise ValueError(f"{self.name}: pin {name} is not on a routing layer")
+        self.pins.append(Pin(name, direction, layer, rect))
+        if name not in self.ports:
+            self.ports.append(name)
+
+    def place(self, child, dx, dy, prefix, nets):
+        """Copy a child cell's shapes and devices; nets maps its ports to ours."""
+        for layer, rect in child.shapes:
+            self.shapes.append((layer, rect.moved(dx, dy)))
+        for dev in child.devices:
+            self.devices.append(dev.renamed(prefix, nets))
+
+    # views
+    def gds_cell(self):
+        out = gdstk.Cell(self.name)
+        for layer, rect in self.shapes:
+            number, datatype = LAYERS[layer]
+            out.add(gdstk.rectangle((rect.x0, rect.y0), (rect.x1, rect.y1),
+                                    layer=number, datatype=datatype))
+        for pin in self.pins:
+            number, datatype = PIN[pin.layer]
+            rect = pin.rect
+            out.add(gdstk.rectangle((rect.x0, rect.y0), (rect.x1, rect.y1),
+                                    layer=number, datatype=datatype))
+            number, texttype = LABEL[pin.layer]
+            out.add(gdstk.Label(pin.name, (rect.cx, rect.cy), layer=number, texttype=texttype))
+        return out
+
+    def write_gds(self, path):
+        # coordinates are integers in nm, which is also the database unit
+        library = gdstk.Library(unit=DBU_UM * 1e-6, precision=DBU_UM * 1e-6)
+        library.add(self.gds_cell())
+        library.write_gds(str(path))
+
+    def spice(self):
+        lines = [f"* {self.name}: written by coif from the device list",
+                 f".subckt {self.name} {' '.join(self.ports)}"]
+        lines += [dev.line() for dev in self.devices]
+        lines += [f".ends {self.name}", ""]
+        return "\n".join(lines)
+
+    def write_spice(self, path):
+        Path(path).write_text(self.spice())
+
+    def write_pins(self, path):
+        lines = [f"# {self.name}: name direction layer x0 y0 x1 y1 (um)"]
+        for pin in self.pins:
+            r = pin.rect
+            lines.append(" ".join([pin.name, pin.direction, pin.layer,
+                                   um(r.x0), um(r.y0), um(r.x1), um(r.y1)]))
+        Path(path).write_text("\n".join(lines) + "\n")
+
+    def write(self, folder):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        self.write_gds(folder / f"{self.name}.gds")
+        self.write_spice(folder / f"{self.name}.spice")
+        self.write_pins(folder / f"{self.name}.pins")

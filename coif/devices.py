@@ -1,0 +1,191 @@
+"""MOS rows with shared diffusion, gate bars and terminal strips."""
+
+from dataclasses import dataclass, field
+
+from .shapes import Rect, bounding, centered, cut_array, snap_down
+from .tech import NFET, PFET, rule
+
+HALF_CUT = rule("licon.1") // 2
+# diffusion between two gates, and at the row ends
+INNER_SD = 2 * rule("licon.11") + rule("licon.1")
+END_SD = rule("licon.11") + rule("licon.1") + rule("licon.5c")
+# gate poly runs this far past the diffusion to reach a bar, so that a bar
+# clears the short stubs of the other gate nets by poly.2
+BAR_GAP = rule("poly.8") + rule("poly.2")
+BAR_HEIGHT = rule("licon.1") + 2 * rule("licon.8a")
+COLUMN_M1 = rule("via.1a") + 2 * rule("via.4a")
+STRIP_M2 = 300
+STRIP_SPACE = 200
+VIA_PAD = rule("via.1a") + 2 * rule("via.5a")
+
+
+@dataclass
+class Finger:
+    device: str
+    gate: str
+    side: str = "n"         # gate bar above (n) or below (s) the row
+
+
+@dataclass
+class Row:
+    kind: str
+    w: int
+    l: int
+    diff: Rect
+    columns: list           # (net, met1 rect) for each diffusion column
+    gates: list             # (Finger, poly rect of the gate over the diffusion)
+    bars: dict = field(default_factory=dict)   # (side, net) -> met1 rects
+    extent: Rect = None     # everything drawn but the implant
+
+
+def via1(cell, cx, cy, horizontal=True):
+    """A via between met1 and met2 with pads on both metals."""
+    cut = centered(cx, cy, rule("via.1a"), rule("via.1a"))
+    cell.add("via", cut)
+    long_side = VIA_PAD
+    short_side = rule("via.1a") + 2 * max(rule("via.4a"), rule("met2.4"))
+    size = (long_side, short_side) if horizontal else (short_side, long_side)
+    for metal in ("met1", "met2"):
+        cell.add(metal, centered(cut.cx, cut.cy, *size))
+    return cut
+
+
+def contact_column(cell, cx, y0, y1):
+    """licon, li, mcon and met1 over a diffusion column from y0 to y1."""
+    area = Rect(cx - HALF_CUT, y0, cx + HALF_CUT, y1)
+    licons = cut_array("licon", area)
+    if not licons:
+        raise ValueError("diffusion too narrow for a contact")
+    cell.add_all("licon", licons)
+    cuts = bounding(licons)
+    cell.add("li", Rect(cuts.x0, cuts.y0 - rule("li.5"), cuts.x1, cuts.y1 + rule("li.5")))
+    mcons = cut_array("mcon", cuts)
+    cell.add_all("mcon", mcons)
+    mbox = bounding(mcons)
+    half = COLUMN_M1 // 2
+    return cell.add("met1", Rect(cx - half, mbox.y0 - rule("met1.5"),
+                                 cx + half, mbox.y1 + rule("met1.5")))
+
+
+def gate_bar(cell, x0, x1, y0):
+    """Poly bar from x0 to x1 with its bottom at y0, contacted to met1."""
+    width = rule("licon.1") + 2 * rule("licon.8")
+    if x1 - x0 < width:
+        mid = (x0 + x1) / 2
+        x0 = snap_down(mid - width / 2)
+        x1 = x0 + width
+    cell.add("poly", Rect(x0, y0, x1, y0 + BAR_HEIGHT))
+    cy0 = y0 + rule("licon.8a")
+    licons = cut_array("licon", Rect(x0 + rule("licon.8"), cy0,
+                                     x1 - rule("licon.8"), cy0 + rule("licon.1")))
+    cell.add_all("licon", licons)
+    cuts = bounding(licons)
+    cell.add("npc", cuts.grow(rule("licon.15")))
+    cell.add("li", Rect(cuts.x0 - rule("li.5"), cuts.y0, cuts.x1 + rule("li.5"), cuts.y1))
+    mcons = cut_array("mcon", cuts)
+    cell.add_all("mcon", mcons)
+    mbox = bounding(mcons)
+    half = (rule("via.1a") + 2 * rule("via.4a")) // 2
+    return cell.add("met1", Rect(mbox.x0 - rule("met1.5"), round(mbox.cy) - half,
+                                 mbox.x1 + rule("met1.5"), round(mbox.cy) + half))
+
+
+def mos_row(cell, kind, w, l, fingers, diffs, body, sources=None, x0=0, y0=0):
+    """Draw a row of fingers sharing diffusion and add one device per finger.
+
+    fingers: Finger for each gate, left to right; diffs: the n + 1 diffusion
+    nets; sources: the source net of each device, which fixes d and s.
+    """
+    if kind not in ("nfet", "pfet"):
+        raise ValueError(f"unknown MOS kind {kind}")
+    if len(diffs) != len(fingers) + 1:
+        raise ValueError("a row needs one more diffusion net than fingers")
+    if w < rule("diff/tap.2") or l < rule("poly.1a"):
+        raise ValueError(f"W = {w} nm, L = {l} nm is under the kit's minimum")
+    if w % 5 or l % 5:
+        raise ValueError("W and L must lie on the 5 nm grid")
+    sources = sources or {}
+    model = NFET if kind == "nfet" else PFET
+    count = len(fingers)
+    pitch = l + INNER_SD
+    x1 = x0 + 2 * END_SD + count * l + (count - 1) * INNER_SD
+    diff = cell.add("diff", Rect(x0, y0, x1, y0 + w))
+    implant = "nsdm" if kind == "nfet" else "psdm"
+    cell.add(implant, diff.grow(rule("nsd.5a")))
+
+    # gates and their stubs
+    gates = []
+    for index, finger in enumerate(fingers):
+        gx = x0 + END_SD + index * pitch
+        top = y0 + w + (BAR_GAP if finger.side == "n" else rule("poly.8"))
+        bottom = y0 - (BAR_GAP if finger.side == "s" else rule("poly.8"))
+        cell.add("poly", Rect(gx, bottom, gx + l, top))
+        gates.append((finger, Rect(gx, y0, gx + l, y0 + w)))
+
+    # diffusion columns
+    columns = []
+    cy0, cy1 = y0 + rule("licon.5c"), y0 + w - rule("licon.5c")
+    for index, net in enumerate(diffs):
+        if index == 0:
+            cx = x0 + END_SD - rule("licon.11") - HALF_CUT
+        else:
+            cx = gates[index - 1][1].x1 + rule("licon.11") + HALF_CUT
+        columns.append((net, contact_column(cell, cx, cy0, cy1)))
+
+    # devices, one for each finger
+    counts = {}
+    for index, (finger, _) in enumerate(gates):
+        left, right = diffs[index], diffs[index + 1]
+        source = sources.get(finger.device, left)
+        drain, source = (right, left) if source == left else (left, right)
+        number = counts.get(finger.device, 0)
+        counts[finger.device] = number + 1
+        cell.device(f"{finger.device}_{number}", model,
+                    [drain, finger.gate, source, body], w=w, l=l)
+
+    # gate bars, one for each run of one gate net on one side
+    bars = {}
+    for side in ("n", "s"):
+        runs = []
+        for finger, rect in gates:
+            if finger.side != side:
+                continue
+            if runs and runs[-1][0] == finger.gate:
+                runs[-1][1].append(rect)
+            else:
+                runs.append((finger.gate, [rect]))
+        bar_y0 = y0 + w + BAR_GAP if side == "n" else y0 - BAR_GAP - BAR_HEIGHT
+        for net, rects in runs:
+            span = bounding(rects)
+            bars.setdefault((side, net), []).append(gate_bar(cell, span.x0, span.x1, bar_y0))
+
+    row = Row(kind, w, l, diff, columns, gates, bars)
+    row.extent = cell.bbox([layer for layer in ("diff", "poly", "li", "met1", "npc")])
+    return row
+
+
+def strips(cell, row, order, x0=None, x1=None):
+    """met2 strips across the row, one for each net of order (top first),
+    each joined by via1 to the diffusion columns of its net."""
+    top = min(rect.y1 for _, rect in row.columns) - rule("via.5a") - rule("via.1a") // 2
+    bottom = max(rect.y0 for _, rect in row.columns) + rule("via.5a") + rule("via.1a") // 2
+    pitch = STRIP_M2 + STRIP_SPACE
+    needed = (len(order) - 1) * pitch
+    if needed > top - bottom:
+        raise ValueError(f"W = {row.w} nm holds no {len(order)} strips")
+    first = snap_down((top + bottom + needed) / 2)
+    reach = rule("via.1a") // 2 + rule("met2.5")
+    if x0 is None:
+        x0 = snap_down(min(rect.cx for _, rect in row.columns) - reach)
+    if x1 is None:
+        x1 = -snap_down(-(max(rect.cx for _, rect in row.columns) + reach))
+    result = {}
+    for index, net in enumerate(order):
+        cy = first - index * pitch
+        strip = cell.add("met2", Rect(x0, cy - STRIP_M2 // 2, x1, cy + STRIP_M2 // 2))
+        result[net] = strip
+        for column_net, rect in row.columns:
+            if column_net == net:
+                cut = centered(rect.cx, cy, rule("via.1a"), rule("via.1a"))
+                cell.add("via", cut)
+    return result

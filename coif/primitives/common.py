@@ -1,0 +1,38 @@
+"""Wiring shared by the primitives."""
+
+from ..devices import via1
+from ..shapes import Rect
+from ..tech import rule
+
+
+def bars_to_ring(cell, row, ring, net):
+    """Run met1 from every gate bar of net straight to the ring side it faces."""
+    width = rule("via.1a") + 2 * rule("via.4a")
+    for (side, bar_net), rects in row.bars.items():
+        if bar_net != net:
+            continue
+        for bar in rects:
+            x0 = int(bar.cx) - width // 2
+            x0 -= x0 % 5
+            if side == "s":
+                cell.add("met1", Rect(x0, ring.sides["bottom"].y1, x0 + width, bar.y0 + 5))
+            else:
+                cell.add("met1", Rect(x0, bar.y1 - 5, x0 + width, ring.sides["top"].y0))
+
+
+def strip_to_ring(cell, strip, ring):
+    """Carry a met2 strip over both vertical ring sides and drop a via on each."""
+    left, right = ring.sides["left"], ring.sides["right"]
+    cell.add("met2", Rect(left.x0, strip.y0, right.x1, strip.y1))
+    for side in (left, right):
+        via1(cell, side.cx, strip.cy, horizontal=False)
+
+
+def bar_to_strip(cell, bar, strip, x):
+    """Join a gate bar on met1 to a met2 strip below or above it."""
+    via1(cell, x, bar.cy)
+    width = rule("via.1a") + 2 * rule("met2.5")
+    x0 = x - width // 2
+    x0 -= x0 % 5
+    low, high = sorted((bar.cy, strip.cy))
+    cell.add("met2", Rect(x0, int(low) - int(low) % 5, x0 + width, int(high) - int(high) % 5))

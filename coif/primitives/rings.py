@@ -1,0 +1,60 @@
+"""Substrate and n-well guard rings."""
+
+from dataclasses import dataclass
+
+from ..shapes import Rect, bounding, cut_array
+from ..tech import rule
+
+# one contact across the ring, with tap all round it by licon.7
+RING_WIDTH = rule("licon.1") + 2 * rule("licon.7")
+# clearance from the guarded devices to the ring's inner edge, so that the
+# device implant and the ring implant each keep nsd.5a and stay apart
+CLEARANCE = 400
+
+
+@dataclass
+class Ring:
+    kind: str
+    net: str
+    inner: Rect
+    outer: Rect
+    sides: dict             # bottom, top, left, right: met1 rect of each side
+
+
+def side_rects(inner, width):
+    x0, y0, x1, y1 = inner.tuple()
+    return {
+        "bottom": Rect(x0 - width, y0 - width, x1 + width, y0),
+        "top": Rect(x0 - width, y1, x1 + width, y1 + width),
+        "left": Rect(x0 - width, y0, x0, y1),
+        "right": Rect(x1, y0, x1 + width, y1),
+    }
+
+
+def guard_ring(cell, guarded, kind, net, clearance=CLEARANCE):
+    """A closed tap ring around the rectangle guarded, contacted all round.
+
+    kind "p" is a p+ substrate ring, "n" an n+ ring in an n-well that also
+    covers everything inside it.
+    """
+    if kind not in ("p", "n"):
+        raise ValueError(f"unknown ring kind {kind}")
+    inner = guarded.grow(clearance)
+    sides = side_rects(inner, RING_WIDTH)
+    outer = bounding(sides.values())
+    implant = "psdm" if kind == "p" else "nsdm"
+    enclosure = rule("nsd.5a")
+    for name, rect in side_rects(inner.grow(-enclosure), RING_WIDTH + 2 * enclosure).items():
+        cell.add(implant, rect)
+    metal = {}
+    for name, rect in sides.items():
+        cell.add("tap", rect)
+        margin = rule("licon.7")
+        licons = cut_array("licon", rect.grow(-margin))
+        cell.add_all("licon", licons)
+        cell.add("li", rect)
+        cell.add_all("mcon", cut_array("mcon", bounding(licons)))
+        metal[name] = cell.add("met1", rect)
+    if kind == "n":
+        cell.add("nwell", outer.grow(rule("diff/tap.10")))
+    return Ring(kind, net, inner, outer, metal)

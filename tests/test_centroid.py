@@ -1,0 +1,72 @@
+"""Centroid check on the built pair and on small drawn cases."""
+
+from pathlib import Path
+
+import pytest
+
+from coif.checks.centroid import check, main
+from coif.checks.layout import LayoutError
+from tests.cases.centroid_cases import labelled_row, shifted_pair
+
+BUILT = Path("build/coif")
+
+
+def test_built_pair_is_common_centroid():
+    print(f"reading {BUILT / 'coif_pair.gds'}")
+    passed, message = check(BUILT / "coif_pair.gds", "da", "db")
+    assert passed, message
+
+
+def test_built_mirror_is_common_centroid():
+    passed, message = check(BUILT / "coif_mirror.gds", "ref", "out")
+    assert passed, message
+
+
+def test_abba_row_passes(tmp_path):
+    path = tmp_path / "abba.gds"
+    labelled_row("abba", ["a", "b", "b", "a"]).write_gds(path)
+    assert check(path, "da", "db")[0]
+
+
+@pytest.mark.parametrize("order", [["a", "a", "b", "b"], ["b", "b", "a", "a"]])
+def test_unbalanced_row_fails_in_either_order(tmp_path, order):
+    path = tmp_path / "row.gds"
+    labelled_row("row", order).write_gds(path)
+    passed, message = check(path, "da", "db")
+    assert not passed
+    assert "centroids differ" in message
+
+
+@pytest.mark.parametrize("finger, dx", [(1, 5), (1, -5), (4, 5)])
+def test_one_grid_step_off_fails(tmp_path, finger, dx):
+    path = tmp_path / "shifted.gds"
+    shifted_pair("shifted", finger, dx).write_gds(path)
+    passed, message = check(path, "da", "db")
+    assert not passed, message
+
+
+def test_unshifted_case_passes(tmp_path):
+    path = tmp_path / "plain.gds"
+    shifted_pair("plain", 1, 0).write_gds(path)
+    assert check(path, "da", "db")[0]
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(LayoutError, match="no such GDS"):
+        check(tmp_path / "absent.gds", "da", "db")
+    assert main([str(tmp_path / "absent.gds"), "da", "db"]) == 1
+
+
+def test_garbled_gds_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58this is not a stream")
+    with pytest.raises(LayoutError):
+        check(path, "da", "db")
+    assert main([str(path), "da", "db"]) == 1
+
+
+def test_unknown_device_fails(tmp_path):
+    path = tmp_path / "abba.gds"
+    labelled_row("abba", ["a", "b", "b", "a"]).write_gds(path)
+    with pytest.raises(LayoutError, match="no gate area"):
+        check(path, "da", "dc")
