@@ -1,0 +1,128 @@
+# coif
+
+coif draws analog layout for the SKY130 1.8 V devices with gdstk. Every
+cell it draws writes three views: the GDS, a SPICE netlist written from the
+cell's device list (never from the geometry), and a pin list. The library
+starts with the matched primitives that the low-voltage sample-and-hold
+needs: MOS rows with shared diffusion, guard rings, a common-centroid
+differential pair and an interdigitated current mirror.
+
+## Quick start
+
+On a fresh machine, from the repository's root:
+
+| Command | What it does |
+|---|---|
+| `make` | builds every view from source into `build/coif/` (GDS, SPICE, pins) |
+| `make test` | builds, runs pytest, then `signoff run` on every configuration in `signoff/` |
+
+`make` installs the Python packages it imports (gdstk and numpy) with pip
+when they are missing. `make test` also needs these tools on PATH, and
+stops with the names of any that are missing:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification benches |
+| ngspice, Magic, Netgen, KLayout | called by `signoff` |
+| `$PDK_ROOT/sky130A` | the kit: rule decks, Magic technology and ngspice models |
+
+`signoff run` ends with one verdict line. Only a last line of `SIGNOFF PASS`
+is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending` with its reason, and `SIGNOFF FAIL` means that something
+failed that is not listed there. CI (`.ci/run`) installs the Python packages,
+runs `make test` and prints `signoff/pending`.
+
+## Drawing a cell
+
+A `Cell` holds rectangles on named layers, a device list and pins. All
+coordinates are integers in nm on the 5 nm manufacturing grid, so that
+geometry compares exactly.
+
+```python
+from coif.cell import Cell
+from coif.devices import Finger, mos_row, strips
+from coif.primitives.rings import guard_ring
+
+cell = Cell("my_nfet")
+fingers = [Finger("m", "g", "n") for _ in range(4)]
+row = mos_row(cell, "nfet", 2000, 500, fingers, ["s", "d", "s", "d", "s"], "b",
+              sources={"m": "s"})
+wires = strips(cell, row, ["d", "s"])
+ring = guard_ring(cell, row.extent, "p", "b")
+cell.pin("d", "inout", "met2", wires["d"])
+cell.pin("g", "input", "met1", row.bars[("n", "g")][0])
+cell.pin("s", "inout", "met2", wires["s"])
+cell.pin("b", "inout", "met1", ring.sides["bottom"])
+cell.write("build/mine")     # my_nfet.gds, my_nfet.spice, my_nfet.pins
+```
+
+`mos_row` draws one row of fingers on a continuous diffusion. You give the
+gate net and the side of its gate bar (`n` above the row, `s` below) for
+each finger, and the net of each of the n + 1 diffusion columns. Fingers
+of one gate net on one side are joined by a contacted poly bar; fingers of
+other nets keep a short stub on that side, so two bars on one side must not
+overlap. Each finger becomes one kit device of width W and length L in the
+netlist. `strips` runs one met2 strip across the row for each net you name
+and drops a via on every diffusion column of that net.
+
+Rule values live in `coif/tech.py` under the names that the kit's Magic
+technology and KLayout deck print (for example `poly.2` or `licon.11`).
+
+## Primitives
+
+| Primitive | Function | Structure |
+|---|---|---|
+| Guard ring | `primitives.rings.guard_ring` | closed ring of p+ tap (substrate) or n+ tap in an n-well that covers the ring and all it encloses, with one contact across the ring all the way round, on li and met1 |
+| Differential pair | `primitives.pair.pair` | ABBA order in groups of two fingers that share a drain, so that every group boundary is the common source; a dummy finger at each end, with its gate on the ring and both sides on the source |
+| Current mirror | `primitives.mirror.mirror` | 1:N with N even; each reference group of two fingers sits in the middle of N output groups, the block repeated; dummies at both ends; sources on the ring |
+| Single device | `primitives.mos.mos_in_ring` | a multi-finger nfet or pfet in its own ring |
+
+### Reference cells
+
+`python3 -m coif.library DIR` (called by `make`) writes the reference cells
+that `signoff/coif.toml` signs off one by one.
+
+| Cell | Ports | Devices |
+|---|---|---|
+| coif_nfet | d g s b | nfet 2 x 2/0.5 in a substrate ring (b) |
+| coif_pfet | d g s b | pfet 2 x 4/0.5 in an n-well ring (b) |
+| coif_pair | da db ga gb s vss | NMOS pair, 4 x 2/1 per side, sized for a CMFB input at 5 uA per side |
+| coif_mirror | ref out vss | NMOS 1:4 mirror, 4 x 2/0.5 in, 16 x 2/0.5 out, for 10 uA in |
+
+## Checks
+
+`signoff/coif.toml` runs DRC (KLayout and Magic), LVS (Magic and Netgen),
+extraction with wire resistance on the pair and the mirror, and the
+specification benches at three corners on the extracted netlists:
+
+| Bench | Figure | Row |
+|---|---|---|
+| `benches/coif/pair.sp` | `offset_uv`: the gate difference ga - gb that balances the drain currents, drains held at vdd - 0.4 V, 10 uA tail | pair_offset, within 200 uV |
+| `benches/coif/mirror.sp` | `error_pct`: 1:4 ratio error at 10 uA, output held at the diode voltage | mirror_error, within 1 % |
+
+The project's own centroid check reads a built GDS back, finds every gate
+area from the drawn poly and diffusion, names each gate by the labelled nets
+of its diffusion sides, and compares the area-weighted centroids of two
+devices exactly in database units:
+
+```
+python3 -m coif.checks.centroid build/coif/coif_pair.gds da db
+make check-centroid
+```
+
+It fails on a missing or unreadable GDS. The planted fault
+`tests/faults/pair_centroid_shift.patch` moves one A group of the pair by one
+group pitch; `signoff run` applies it to a copy and expects the centroid test
+to fail.
+
+Measured figures and their cross-checks are in `doc/primitives.md`.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `coif/` | the library: `tech.py`, `shapes.py`, `cell.py`, `devices.py`, `primitives/`, `checks/` |
+| `benches/coif/` | ngspice decks of the primitive rows |
+| `signoff/` | sign-off configurations, the locked limits, `pending` |
+| `tests/` | pytest; `cases/` holds inputs that the tests draw, `faults/` the planted patches |
+| `doc/` | measured figures of the reference cells |
