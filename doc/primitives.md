@@ -52,7 +52,8 @@ except the two at the row ends, which carry one output finger next to a
 dummy. Those two output fingers have a source 38.6 ohm x 2.5 uA = 96 uV
 lower than the rest, so the mean output source is 12.0 uV below the mean
 reference source. With (gm + gmb)/Id = 22.2 /V at tt (schematic operating
-point, gm = 45.2 uS, gmb = 10.3 uS at 2.5 uA), that is +0.027 %. The rest of
-the measured +0.040 % comes from the met2 source strip, which collects 50 uA
-and reaches the ring only at its ends, so that output groups, which lie on
-average nearer the ends, see less drop.
+point, gm = 45.2 uS, gmb = 10.3 uS at 2.5 uA), that is +0.027 %. The
+remainder of the measured +0.040 % was not computed by hand. The likely
+source is the met2 source strip, which collects 50 uA and reaches the ring
+only at its two ends, so that the output groups, which lie on average nearer
+the ends than the reference groups, see less drop.
