@@ -23,7 +23,7 @@ VIA_PAD = rule("via.1a") + 2 * rule("via.5a")
 class Finger:
     device: str
     gate: str
-    side: str = "n"         # gate bar above (n) or below (s) the row
+    side: str = "n"         # gate bar above (n), below (s) or on both sides
 
 
 @dataclass
@@ -48,6 +48,22 @@ def via1(cell, cx, cy, horizontal=True):
     for metal in ("met1", "met2"):
         cell.add(metal, centered(cut.cx, cut.cy, *size))
     return cut
+
+
+def tap(cell, rect, kind):
+    """A contacted tap: p+ (kind "p") or n+ (kind "n"), with li and met1 over
+    its whole area and one row of contacts kept licon.7 inside it."""
+    if kind not in ("p", "n"):
+        raise ValueError(f"unknown tap kind {kind}")
+    cell.add("tap", rect)
+    cell.add("psdm" if kind == "p" else "nsdm", rect.grow(rule("nsd.5a")))
+    licons = cut_array("licon", rect.grow(-rule("licon.7")))
+    if not licons:
+        raise ValueError("tap too small for a contact")
+    cell.add_all("licon", licons)
+    cell.add("li", rect)
+    cell.add_all("mcon", cut_array("mcon", bounding(licons)))
+    return cell.add("met1", rect)
 
 
 def contact_column(cell, cx, y0, y1):
@@ -117,8 +133,10 @@ def mos_row(cell, kind, w, l, fingers, diffs, body, sources=None, x0=0, y0=0):
     gates = []
     for index, finger in enumerate(fingers):
         gx = x0 + END_SD + index * pitch
-        top = y0 + w + (BAR_GAP if finger.side == "n" else rule("poly.8"))
-        bottom = y0 - (BAR_GAP if finger.side == "s" else rule("poly.8"))
+        if finger.side not in ("n", "s", "both"):
+            raise ValueError(f"unknown gate side {finger.side}")
+        top = y0 + w + (BAR_GAP if finger.side != "s" else rule("poly.8"))
+        bottom = y0 - (BAR_GAP if finger.side != "n" else rule("poly.8"))
         cell.add("poly", Rect(gx, bottom, gx + l, top))
         gates.append((finger, Rect(gx, y0, gx + l, y0 + w)))
 
@@ -148,7 +166,7 @@ def mos_row(cell, kind, w, l, fingers, diffs, body, sources=None, x0=0, y0=0):
     for side in ("n", "s"):
         runs = []
         for finger, rect in gates:
-            if finger.side != side:
+            if finger.side not in (side, "both"):
                 continue
             if runs and runs[-1][0] == finger.gate:
                 runs[-1][1].append(rect)

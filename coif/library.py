@@ -11,7 +11,7 @@ from .primitives.pair import pair
 def reference_cells():
     return [
         mos_in_ring("coif_nfet", "nfet", w=2000, l=500, nf=2),
-        mos_in_ring("coif_pfet", "pfet", w=4000, l=500, nf=2),
+        mos_in_ring("coif_pfet", "pfet", w=4000, l=500, nf=2, gate_side="both"),
         # CMFB input pair: 8/1 per side, 5 uA each
         pair("coif_pair", w=2000, l=1000, nf=4),
         # 10 uA into 8/0.5, 40 uA out of 32/0.5

@@ -56,3 +56,14 @@ def test_pins_are_the_subcircuit_ports(built):
     assert cells["coif_pair"].ports == ["da", "db", "ga", "gb", "s", "vss"]
     assert cells["coif_mirror"].ports == ["ref", "out", "vss"]
     assert cells["coif_nfet"].ports == ["d", "g", "s", "b"]
+
+
+def test_gate_contacts_on_both_ends():
+    cell = Cell("both")
+    row = mos_row(cell, "pfet", 1000, 150, [Finger("m", "g", "both")] * 2,
+                  ["s", "d", "s"], "b", sources={"m": "s"})
+    assert set(row.bars) == {("n", "g"), ("s", "g")}
+    north, south = row.bars[("n", "g")][0], row.bars[("s", "g")][0]
+    assert north.y0 > row.diff.y1 and south.y1 < row.diff.y0
+    with pytest.raises(ValueError, match="gate side"):
+        mos_row(Cell("bad"), "nfet", 1000, 150, [Finger("m", "g", "e")], ["s", "d"], "b")

@@ -5,10 +5,11 @@ from ..devices import Finger, mos_row, strips
 from .rings import guard_ring
 
 
-def mos_in_ring(name, kind, w, l, nf):
-    """Ports d g s b; b is the ring (substrate for nfet, n-well for pfet)."""
+def mos_in_ring(name, kind, w, l, nf, gate_side="n"):
+    """Ports d g s b; b is the ring (substrate for nfet, n-well for pfet).
+    gate_side "both" contacts every finger at both ends."""
     cell = Cell(name)
-    fingers = [Finger("m", "g", "n") for _ in range(nf)]
+    fingers = [Finger("m", "g", gate_side) for _ in range(nf)]
     diffs = ["s" if index % 2 == 0 else "d" for index in range(nf + 1)]
     row = mos_row(cell, kind, w, l, fingers, diffs, "b", sources={"m": "s"})
     wires = strips(cell, row, ["d", "s"])

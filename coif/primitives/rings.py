@@ -2,7 +2,8 @@
 
 from dataclasses import dataclass
 
-from ..shapes import Rect, bounding, cut_array
+from ..devices import tap
+from ..shapes import Rect, bounding
 from ..tech import rule
 
 # one contact across the ring, with tap all round it by licon.7
@@ -42,19 +43,7 @@ def guard_ring(cell, guarded, kind, net, clearance=CLEARANCE):
     inner = guarded.grow(clearance)
     sides = side_rects(inner, RING_WIDTH)
     outer = bounding(sides.values())
-    implant = "psdm" if kind == "p" else "nsdm"
-    enclosure = rule("nsd.5a")
-    for name, rect in side_rects(inner.grow(-enclosure), RING_WIDTH + 2 * enclosure).items():
-        cell.add(implant, rect)
-    metal = {}
-    for name, rect in sides.items():
-        cell.add("tap", rect)
-        margin = rule("licon.7")
-        licons = cut_array("licon", rect.grow(-margin))
-        cell.add_all("licon", licons)
-        cell.add("li", rect)
-        cell.add_all("mcon", cut_array("mcon", bounding(licons)))
-        metal[name] = cell.add("met1", rect)
+    metal = {name: tap(cell, rect, kind) for name, rect in sides.items()}
     if kind == "n":
         cell.add("nwell", outer.grow(rule("diff/tap.10")))
     return Ring(kind, net, inner, outer, metal)

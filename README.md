@@ -85,7 +85,7 @@ that `signoff/coif.toml` signs off one by one.
 | Cell | Ports | Devices |
 |---|---|---|
 | coif_nfet | d g s b | nfet 2 x 2/0.5 in a substrate ring (b) |
-| coif_pfet | d g s b | pfet 2 x 4/0.5 in an n-well ring (b) |
+| coif_pfet | d g s b | pfet 2 x 4/0.5 in an n-well ring (b), gates contacted at both ends |
 | coif_pair | da db ga gb s vss | NMOS pair, 4 x 2/1 per side, sized for a CMFB input at 5 uA per side |
 | coif_mirror | ref out vss | NMOS 1:4 mirror, 4 x 2/0.5 in, 16 x 2/0.5 out, for 10 uA in |
 
