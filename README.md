@@ -57,13 +57,14 @@ cell.write("build/mine")     # my_nfet.gds, my_nfet.spice, my_nfet.pins
 ```
 
 `mos_row` draws one row of fingers on a continuous diffusion. You give the
-gate net and the side of its gate bar (`n` above the row, `s` below) for
-each finger, and the net of each of the n + 1 diffusion columns. Fingers
+gate net and the side of its gate bar (`n` above the row, `s` below,
+`both` for a contact at each end) for each finger, and the net of each of the n + 1 diffusion columns. Fingers
 of one gate net on one side are joined by a contacted poly bar; fingers of
 other nets keep a short stub on that side, so two bars on one side must not
 overlap. Each finger becomes one kit device of width W and length L in the
 netlist. `strips` runs one met2 strip across the row for each net you name
-and drops a via on every diffusion column of that net.
+and drops a via on every diffusion column of that net. `tap` draws a
+contacted p+ or n+ tap of any size, which the guard rings are built from.
 
 Rule values live in `coif/tech.py` under the names that the kit's Magic
 technology and KLayout deck print (for example `poly.2` or `licon.11`).
