@@ -2,8 +2,9 @@
 
 from dataclasses import dataclass, field
 
-from .shapes import Rect, bounding, centered, cut_array, snap_down
-from .tech import NFET, PFET, rule
+from .shapes import Rect, bounding, centered, cut_array, positions, snap_down
+from .tech import (CAP_MIM, NFET, PFET, RES_CONTACT_SPACE, RES_HIGH_PO, RES_WIDTHS,
+                   rule)
 
 HALF_CUT = rule("licon.1") // 2
 # diffusion between two gates, and at the row ends
@@ -101,9 +102,15 @@ def gate_bar(cell, x0, x1, y0):
     mcons = cut_array("mcon", cuts)
     cell.add_all("mcon", mcons)
     mbox = bounding(mcons)
-    half = (rule("via.1a") + 2 * rule("via.4a")) // 2
-    return cell.add("met1", Rect(mbox.x0 - rule("met1.5"), round(mbox.cy) - half,
-                                 mbox.x1 + rule("met1.5"), round(mbox.cy) + half))
+    height = rule("via.1a") + 2 * rule("via.4a")
+    metal = Rect(mbox.x0 - rule("met1.5"), round(mbox.cy) - height // 2,
+                 mbox.x1 + rule("met1.5"), round(mbox.cy) + height // 2)
+    # a bar over one contact is too small for met1.6 on its own
+    shortfall = -(-rule("met1.6") // height) - metal.width
+    if shortfall > 0:
+        grow = -(-shortfall // 10) * 5
+        metal = metal.grow(grow, 0)
+    return cell.add("met1", metal)
 
 
 def mos_row(cell, kind, w, l, fingers, diffs, body, sources=None, x0=0, y0=0):
@@ -207,3 +214,45 @@ def strips(cell, row, order, x0=None, x1=None):
                 cut = centered(rect.cx, cy, rule("via.1a"), rule("via.1a"))
                 cell.add("via", cut)
     return result
+
+
+# poly past the body at each end: the contact slot and licon.8a beyond it
+RES_HEAD = rule("licon.1c") + rule("licon.8a")
+
+
+def res_high_po(cell, name, x0, y0, w, l, nodes):
+    """One res_high_po unit standing upright with its lower left corner at
+    (x0, y0); nodes are the bottom end, the top end and the substrate.
+    Returns the met1 of the bottom and top heads. The caller draws rpm,
+    psdm and npc over the whole array."""
+    if w not in RES_WIDTHS:
+        raise ValueError(f"res_high_po comes in widths {sorted(RES_WIDTHS)} nm, not {w}")
+    if l < 500 or l % 5:
+        raise ValueError(f"res_high_po length {l} nm is under 500 nm or off the grid")
+    cell.add("poly", Rect(x0, y0, x0 + w, y0 + 2 * RES_HEAD + l))
+    cell.add("poly_res", Rect(x0, y0 + RES_HEAD, x0 + w, y0 + RES_HEAD + l))
+    heads = []
+    for slot_y0 in (y0 + rule("licon.8a"), y0 + RES_HEAD + l):
+        slot_y1 = slot_y0 + rule("licon.1c")
+        border = rule("li.5")
+        for x in positions(x0 + border, x0 + w - border, rule("licon.1b"), RES_CONTACT_SPACE):
+            cell.add("licon", Rect(x, slot_y0, x + rule("licon.1b"), slot_y1))
+        cell.add("li", Rect(x0, slot_y0 - rule("li.5"), x0 + w, slot_y1 + rule("li.5")))
+        mcons = cut_array("mcon", Rect(x0, slot_y0, x0 + w, slot_y1))
+        cell.add_all("mcon", mcons)
+        box = bounding(mcons)
+        heads.append(cell.add("met1", Rect(box.x0 - rule("met1.4"), box.y0 - rule("met1.5"),
+                                           box.x1 + rule("met1.4"), box.y1 + rule("met1.5"))))
+    cell.device(name, f"{RES_HIGH_PO}_{RES_WIDTHS[w]}", nodes, l=l)
+    return heads
+
+
+def cap_mim_m3_1(cell, name, x0, y0, w, l, nodes):
+    """One MiM unit: capm with its via3 array. The caller draws the met3
+    bottom plate and the met4 top plate; nodes are top, then bottom."""
+    if min(w, l) < rule("capm.1") or w % 5 or l % 5:
+        raise ValueError(f"MiM unit {w} x {l} nm is under capm.1 or off the grid")
+    capm = cell.add("capm", Rect(x0, y0, x0 + w, y0 + l))
+    cell.add_all("via3", cut_array("via3", capm.grow(-rule("capm.4"))))
+    cell.device(name, CAP_MIM, nodes, w=w, l=l)
+    return capm

@@ -80,7 +80,7 @@ def bounding(rects):
     return box
 
 
-def _positions(low, high, size, space):
+def positions(low, high, size, space):
     """Cut origins along one axis, centred in [low, high]."""
     count = (high - low + space) // (size + space)
     if count < 1:
@@ -94,6 +94,6 @@ def cut_array(layer, area, space=None):
     """Cuts of the given layer filling an area (the cuts' own extent)."""
     size = rule(CUTS[layer][0])
     space = rule(CUTS[layer][1]) if space is None else space
-    xs = _positions(area.x0, area.x1, size, space)
-    ys = _positions(area.y0, area.y1, size, space)
+    xs = positions(area.x0, area.x1, size, space)
+    ys = positions(area.y0, area.y1, size, space)
     return [Rect(x, y, x + size, y + size) for x in xs for y in ys]

@@ -23,7 +23,6 @@ LAYERS = {
     "rpm": (86, 20),
     "urpm": (79, 20),
     "poly_res": (66, 13),
-    "poly_id": (81, 13),
 }
 
 # label and pin datatypes of the routing layers
@@ -88,6 +87,7 @@ RULES = {
     "met1.2": 140,
     "met1.4": 30,           # met1 enclosure of mcon
     "met1.5": 60,           # the same, in one direction
+    "met1.6": 83000,        # met1 area, nm2
     "via.1a": 150,
     "via.2": 170,
     "via.4a": 55,           # met1 enclosure of via
@@ -115,6 +115,12 @@ RULES = {
     "capm.3": 140,          # met3 enclosure of capm
     "capm.4": 140,          # capm enclosure of via3
     "capm.5": 140,          # capm spacing to via3
+    "licon.1b": 190,        # poly resistor contact width
+    "licon.1c": 2000,       # poly resistor contact length
+    "licon.2b": 350,        # poly resistor contact spacing
+    "poly.9": 480,          # poly resistor spacing to poly and diffusion
+    "rpm.1a": 1270,
+    "rpm.3": 200,           # rpm enclosure of the resistor poly
     "LU.2": 15000,          # n-diffusion distance to a p-tap
     "LU.3": 15000,          # p-diffusion distance to an n-tap
 }
@@ -132,6 +138,15 @@ CUTS = {
     "via2": ("via2.1a", "via2.2"),
     "via3": ("via3.1", "via3.2"),
 }
+
+# Enclosures of the res_high_po poly that no rule names; these are the
+# values Magic's GDS output of sky130A.tech draws for the device.
+RES_PSDM_ENCLOSURE = 110
+RES_NPC_ENCLOSURE = 95
+RES_CONTACT_SPACE = 520     # wider than licon.2b, as Magic's slots are
+
+# res_high_po widths of the kit, in nm, with their model suffixes
+RES_WIDTHS = {350: "0p35", 690: "0p69", 1410: "1p41", 2850: "2p85", 5730: "5p73"}
 
 # kit model names
 NFET = "sky130_fd_pr__nfet_01v8"

@@ -36,9 +36,15 @@ def read_top(path):
 
 
 def merged(cell, name):
+    """The shapes of one layer merged into polygons, abutting ones joined."""
     layer, datatype = LAYERS[name]
     polygons = cell.get_polygons(layer=layer, datatype=datatype)
-    return gdstk.boolean(polygons, [], "or") if polygons else []
+    if not polygons:
+        return []
+    # A plain union leaves shapes that only share an edge apart, so close
+    # them by growing 1 nm and shrinking back.
+    grown = gdstk.offset(polygons, 1, join="miter", use_union=True)
+    return gdstk.offset(grown, -1, join="miter")
 
 
 def integer_points(polygon):
