@@ -77,6 +77,9 @@ technology and KLayout deck print (for example `poly.2` or `licon.11`).
 | Differential pair | `primitives.pair.pair` | ABBA order in groups of two fingers that share a drain, so that every group boundary is the common source; a dummy finger at each end, with its gate on the ring and both sides on the source |
 | Current mirror | `primitives.mirror.mirror` | 1:N with N even; each reference group of two fingers sits in the middle of N output groups, the block repeated; dummies at both ends; sources on the ring |
 | Single device | `primitives.mos.mos_in_ring` | a multi-finger nfet or pfet in its own ring |
+| Unit-resistor array | `primitives.resistors.resistor_array` | identical upright res_high_po units in a row in the order you give (for example `babbab`), a dummy unit at each end strapped to the ring; each resistor runs in series through its units on met2 tracks over the heads, from port NAMEp to NAMEn |
+| MiM capacitor | `primitives.mim.mim_array` | columns x rows identical cap_mim_m3_1 units on one met3 bottom plate under one met4 top plate; the bottom plate is brought up to a met4 strip at the right |
+| Switch with half-size dummy | `primitives.switch.switch` | NMOS switch of two fingers between in and hold, and a dummy of one finger of the same size (exactly half the width) with both sides on hold and its gate on clkb |
 
 ### Reference cells
 
@@ -89,17 +92,23 @@ that `signoff/coif.toml` signs off one by one.
 | coif_pfet | d g s b | pfet 2 x 4/0.5 in an n-well ring (b), gates contacted at both ends |
 | coif_pair | da db ga gb s vss | NMOS pair, 4 x 2/1 per side, sized for a CMFB input at 5 uA per side |
 | coif_mirror | ref out vss | NMOS 1:4 mirror, 4 x 2/0.5 in, 16 x 2/0.5 out, for 10 uA in |
+| coif_res2to1 | ap an bp bn vss | 2:1 pair from 2.85/20 um units in the order b a b b a b: a is 2 units, b is 4 |
+| coif_mim1p | top bottom | 1 pF from 2 x 2 units of 11.2 x 11.2 um |
+| coif_switch | in hold clk clkb vss | NMOS switch 2 x 2/0.15 with its 2/0.15 dummy |
+| coif_switch_nodummy | in hold clk vss | the same switch without the dummy |
 
 ## Checks
 
 `signoff/coif.toml` runs DRC (KLayout and Magic), LVS (Magic and Netgen),
-extraction with wire resistance on the pair and the mirror, and the
+extraction (with wire resistance on every cell that a bench measures), and the
 specification benches at three corners on the extracted netlists:
 
 | Bench | Figure | Row |
 |---|---|---|
 | `benches/coif/pair.sp` | `offset_uv`: the gate difference ga - gb that balances the drain currents, drains held at vdd - 0.4 V, 10 uA tail | pair_offset, within 200 uV |
 | `benches/coif/mirror.sp` | `error_pct`: 1:4 ratio error at 10 uA, output held at the diode voltage | mirror_error, within 1 % |
+| `benches/coif/resistors.sp` | `ratio_error_pct`: rb / ra / 2 - 1, each driven by 1 V | resistor_ratio, within 0.2 % |
+| `benches/coif/switch.sp` | `residual_pct`: 100 times the magnitude of the pedestal with the dummy over that without it, 0.5 V sampled onto 1 pF, 100 ps clock edges | dummy_residual, at most 50 % |
 
 The project's own centroid check reads a built GDS back, finds every gate
 area from the drawn poly and diffusion, names each gate by the labelled nets

@@ -57,3 +57,54 @@ remainder of the measured +0.040 % was not computed by hand. The likely
 source is the met2 source strip, which collects 50 uA and reaches the ring
 only at its two ends, so that the output groups, which lie on average nearer
 the ends than the reference groups, see less drop.
+
+## Resistor ratio
+
+The figures of this section and the next come from `signoff run
+signoff/coif.toml` at commit 0510b26 (2026-12-23), with wire resistance
+extracted on every measured cell.
+
+| Row | tt | ss_125c_1v62 | ff_m40c_1v98 | Limit |
+|---|---|---|---|---|
+| resistor_ratio (%) | 0.0300 | 0.0251 | 0.0360 | -0.2 to 0.2 |
+
+Each unit of coif_res2to1 is a res_high_po of W = 2.85 um and L = 20 um. The
+kit's model gives the unit a body of sheet resistance times squares,
+325 ohm x (20 + 0.247) um / 2.849 um = 2309.7 ohm (the model lengthens the
+body by 0.247 um and narrows it by 1 nm), and one head of
+345.83 ohm um / (2.849 + 0.156) um = 115.1 ohm, so 2424.8 ohm at the
+model's 30 C. The body's temperature coefficient of 0.514e-3 /K takes
+3.6 ohm off at 27 C, giving 2421.2 ohm. The bench at tt measured
+ra = 4871.8 ohm and rb = 9746.5 ohm. Less the wiring that Magic extracted
+(5.24 ohm at each port, 18.85 ohm in the one link of a, 17.50 + 16.10 +
+17.50 ohm in the three links of b), these are 2 x 2421.2 ohm and
+4 x 2421.2 ohm.
+
+The units are identical, so the ratio error is the wiring alone:
+(links of b - 2 x links of a - 2 ports) / (2 ra) =
+(51.10 - 37.69 - 10.47) ohm / 9743.6 ohm = +0.030 %, against +0.0300 % from
+the bench. Mismatch, and the voltage coefficient that the kit does not
+model, are not part of this row.
+
+## Switch with half-size dummy
+
+| Row | tt | ss_125c_1v62 | ff_m40c_1v98 | Limit |
+|---|---|---|---|---|
+| dummy_residual (%) | 1.10 | 1.03 | 1.45 | at most 50 |
+| pedestal without dummy (mV) | -3.06 | -2.56 | -3.62 | |
+| pedestal with dummy (mV) | +0.034 | +0.026 | +0.053 | |
+
+The hand estimate of the pedestal without the dummy at tt takes the
+channel charge and the gate overlap of the two 2/0.15 fingers. With
+toxe = 4.148 nm the oxide gives 8.33 fF/um2, so W L Cox = 4 um x 0.15 um x
+8.33 fF/um2 = 5.0 fF. An operating point of one finger with 0.5 V on both
+sides and 1.8 V on the gate gives Vth = 0.82 V, so the channel holds
+5.0 fF x (1.3 - 0.82) V = 2.4 fC, of which half, 1.2 fC, goes to the hold
+side. The overlap to the hold side is cgdo x W = 0.245 fF/um x 4 um =
+0.98 fF, which couples 0.98 fF x 1.32 V = 1.3 fC while the gate falls from
+Vin + Vth to 0, or 1.76 fC over the whole 1.8 V swing. On 1 pF that is
+-2.5 mV to -3.0 mV, against -3.06 mV from the bench: the same sign and
+within 20 %. The dummy takes back the same channel charge (it is half as
+wide and fully on) and its two overlaps to hold, 2 x 0.49 fF, rise by the
+full swing, so the first-order residual is zero; the bench leaves 1 % to
+1.5 %.
