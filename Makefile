@@ -6,15 +6,15 @@ CONFIGS := signoff/coif.toml
 SOURCES := $(shell find coif -name '*.py')
 TOOLS := ngspice magic netgen klayout signoff
 
-.PHONY: all views deps tools test check-centroid clean
+.PHONY: all views deps tools test check-centroid check-rings clean
 
 all: views
 
 # install the Python packages the generators import
 deps:
-	@$(PYTHON) -c "import gdstk, numpy" 2>/dev/null || \
-	  $(PYTHON) -m pip install --quiet --root-user-action=ignore gdstk numpy || \
-	  { echo "missing: the Python packages gdstk and numpy for $(PYTHON)"; exit 1; }
+	@$(PYTHON) -c "import gdstk, numpy, klayout.db" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --root-user-action=ignore gdstk numpy klayout || \
+	  { echo "missing: the Python packages gdstk, numpy and klayout for $(PYTHON)"; exit 1; }
 
 tools:
 	@missing=""; for tool in $(TOOLS); do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
@@ -30,6 +30,9 @@ $(BUILD)/coif/.built: $(SOURCES)
 check-centroid: views
 	$(PYTHON) -m coif.checks.centroid $(BUILD)/coif/coif_pair.gds da db
 	$(PYTHON) -m coif.checks.centroid $(BUILD)/coif/coif_mirror.gds ref out
+
+check-rings: views
+	$(PYTHON) -m coif.checks.rings $(BUILD)/coif/*.gds
 
 test: views tools
 	@$(PYTHON) -c "import pytest" 2>/dev/null || \

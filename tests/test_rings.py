@@ -1,0 +1,239 @@
+"""Ring check on the built cells and on small drawn cases."""
+
+from pathlib import Path
+
+import pytest
+
+from coif.checks.layout import LayoutError
+from coif.checks.rings import MAX_GAP, PITCH, REACH, check, main
+from coif.shapes import Rect
+from tests.cases import ring_cases
+
+BUILT = Path(__file__).resolve().parents[1] / "build" / "coif"
+
+
+def checked(tmp_path, cell):
+    """Write cell and check it, printing what the check found."""
+    path = tmp_path / f"{cell.name}.gds"
+    cell.write_gds(path)
+    print(f"checking {cell.name}")
+    passed, message = check(path)
+    print(("PASS " if passed else "FAIL ") + message)
+    return passed, message
+
+
+def test_built_cells_pass():
+    paths = sorted(BUILT.glob("*.gds"))
+    assert paths, f"no GDS under {BUILT}: run make views first"
+    for path in paths:
+        print(f"checking {path}")
+        passed, message = check(path)
+        assert passed, f"{path.name}: {message}"
+
+
+def test_closed_ring_passes(tmp_path):
+    passed, message = checked(tmp_path, ring_cases.guarded("closed")[0])
+    assert passed, message
+    assert "1 ring (p+" in message and "2 NMOS gates" in message
+
+
+@pytest.mark.parametrize("side", ["bottom", "left"])
+def test_ring_with_a_gap_of_one_pitch_fails(tmp_path, side):
+    passed, message = checked(tmp_path, ring_cases.ring_gap("gap", PITCH, [side]))
+    assert not passed
+    assert "ring has a gap" in message
+    assert "only a failing p+ ring around 2 NMOS gates" in message
+
+
+def test_ring_with_gaps_on_two_sides_fails(tmp_path):
+    passed, message = checked(tmp_path, ring_cases.ring_gap("gaps", PITCH, ["bottom", "top"]))
+    assert not passed
+    assert message.count("ring has a gap") == 1
+    assert "only a failing p+ ring" in message
+
+
+def test_small_ring_with_a_gap_fails(tmp_path):
+    cell = ring_cases.ring_gap("small", PITCH, device=None, area=Rect(0, 0, 500, 500))
+    passed, message = checked(tmp_path, cell)
+    assert not passed
+    assert "ring has a gap" in message
+
+
+@pytest.mark.parametrize("width", [1500, REACH])
+def test_ring_with_a_wide_gap_fails(tmp_path, width):
+    passed, message = checked(tmp_path, ring_cases.ring_gap("wide", width))
+    assert not passed
+    assert "ring has a gap" in message
+
+
+def test_ring_open_wider_than_the_reach_is_no_ring(tmp_path):
+    passed, message = checked(tmp_path, ring_cases.ring_gap("open", REACH + 5))
+    assert not passed
+    assert "0 rings" in message
+    assert "missing ring: no guard ring around 2 NMOS gates" in message
+
+
+def test_limit_is_two_contact_pitches():
+    assert (PITCH, MAX_GAP) == (340, 680)
+
+
+@pytest.mark.parametrize("layer", ["licon", "mcon"])
+@pytest.mark.parametrize("gap, passes", [
+    (MAX_GAP - 5, True),
+    (MAX_GAP, True),
+    (MAX_GAP + 5, False),
+    (MAX_GAP + PITCH, False),
+])
+def test_contact_gap_limit(tmp_path, layer, gap, passes):
+    cell = ring_cases.contact_gaps(f"{layer}_{gap}", {"bottom": gap}, layer)
+    passed, message = checked(tmp_path, cell)
+    assert passed == passes, message
+    if passes:
+        assert "largest gaps" in message
+    else:
+        assert "not contacted along its length" in message
+        assert f"largest {layer} gap {gap} nm, limit {MAX_GAP} nm" in message
+
+
+@pytest.mark.parametrize("bottom, top", [(850, 1190), (1190, 850)])
+def test_largest_failing_gap_is_reported_in_either_order(tmp_path, bottom, top):
+    cell = ring_cases.contact_gaps("two_gaps", {"bottom": bottom, "top": top})
+    passed, message = checked(tmp_path, cell)
+    assert not passed
+    assert "largest licon gap 1190 nm" in message
+
+
+@pytest.mark.parametrize("bottom, top", [(510, 595), (595, 510)])
+def test_largest_passing_gap_is_reported_in_either_order(tmp_path, bottom, top):
+    cell = ring_cases.contact_gaps("two_gaps", {"bottom": bottom, "top": top})
+    passed, message = checked(tmp_path, cell)
+    assert passed, message
+    assert "largest gaps 595 nm licon" in message
+
+
+@pytest.mark.parametrize("first, second", [(510, 595), (595, 510)])
+def test_largest_gap_of_two_rings_is_reported_in_either_order(tmp_path, first, second):
+    passed, message = checked(tmp_path, ring_cases.two_rings("two_rings", first, second))
+    assert passed, message
+    assert "2 rings (p+;" in message and "4 NMOS gates" in message
+    assert "largest gaps 595 nm licon" in message
+
+
+def test_n_ring_without_well_fails(tmp_path):
+    passed, message = checked(tmp_path, ring_cases.without_well("no_well"))
+    assert not passed
+    assert "n+ ring at" in message and "has no n-well under" in message
+
+
+def test_n_ring_with_well_on_three_sides_fails(tmp_path):
+    cell = ring_cases.without_well("part_well", keep=("bottom", "left", "right"))
+    passed, message = checked(tmp_path, cell)
+    assert not passed
+    assert "has no n-well under" in message
+
+
+def test_n_ring_with_well_passes(tmp_path):
+    cell, _ = ring_cases.guarded("well", device=None, ring="n")
+    passed, message = checked(tmp_path, cell)
+    assert passed, message
+    assert "nothing to guard" in message
+
+
+def test_nfet_without_ring_fails(tmp_path):
+    passed, message = checked(tmp_path, ring_cases.alone("bare"))
+    assert not passed
+    assert "missing ring: no guard ring around 2 NMOS gates" in message
+
+
+def test_nfet_in_n_ring_only_fails(tmp_path):
+    cell, _ = ring_cases.guarded("wrong_kind", device="nfet", ring="n")
+    passed, message = checked(tmp_path, cell)
+    assert not passed
+    assert "no p+ guard ring, only n+" in message
+
+
+def test_pfet_in_n_ring_passes(tmp_path):
+    cell, _ = ring_cases.guarded("pfet", device="pfet", ring="n")
+    passed, message = checked(tmp_path, cell)
+    assert passed, message
+    assert "2 PMOS gates" in message
+
+
+def test_pfet_in_p_ring_only_fails(tmp_path):
+    cell, _ = ring_cases.guarded("pfet_wrong_kind", device="pfet", ring="p")
+    passed, message = checked(tmp_path, cell)
+    assert not passed
+    assert "no n+ guard ring, only p+" in message
+
+
+def test_gate_across_the_well_edge_fails(tmp_path):
+    passed, message = checked(tmp_path, ring_cases.straddling("straddle"))
+    assert not passed
+    assert "straddles the n-well edge" in message
+
+
+def test_resistor_in_p_ring_passes(tmp_path):
+    passed, message = checked(tmp_path, ring_cases.resistor("resistor", ring="p"))
+    assert passed, message
+    assert "1 resistor body" in message
+
+
+def test_resistor_without_ring_fails(tmp_path):
+    passed, message = checked(tmp_path, ring_cases.resistor("bare_resistor"))
+    assert not passed
+    assert "no guard ring around 1 resistor body" in message
+
+
+def test_resistor_in_n_ring_fails(tmp_path):
+    passed, message = checked(tmp_path, ring_cases.resistor("resistor_n", ring="n"))
+    assert not passed
+    assert "no p+ guard ring, only n+" in message
+
+
+def test_capacitor_has_nothing_to_guard(tmp_path):
+    passed, message = checked(tmp_path, ring_cases.mim("mim"))
+    assert passed, message
+    assert "0 rings" in message and "nothing to guard" in message
+
+
+def test_missing_gds_fails(tmp_path, capsys):
+    with pytest.raises(LayoutError, match="no such GDS"):
+        check(tmp_path / "absent.gds")
+    assert main([str(tmp_path / "absent.gds")]) == 1
+    assert "FAIL" in capsys.readouterr().out
+
+
+def test_garbled_gds_fails(tmp_path, capsys):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58this is not a stream")
+    with pytest.raises(LayoutError, match="unreadable GDS"):
+        check(path)
+    assert main([str(path)]) == 1
+    assert f"FAIL {path}: unreadable GDS" in capsys.readouterr().out
+
+
+def test_text_file_fails(tmp_path):
+    path = tmp_path / "notes.gds"
+    path.write_text("not a layout\n")
+    with pytest.raises(LayoutError, match="not a GDS stream"):
+        check(path)
+
+
+def test_two_top_cells_fail(tmp_path):
+    path = tmp_path / "two.gds"
+    ring_cases.two_tops(path)
+    with pytest.raises(LayoutError, match="2 top cells"):
+        check(path)
+    assert main([str(path)]) == 1
+
+
+def test_one_failing_file_fails_the_run(tmp_path, capsys):
+    good = tmp_path / "good.gds"
+    bad = tmp_path / "bad.gds"
+    ring_cases.guarded("good")[0].write_gds(good)
+    ring_cases.alone("bad").write_gds(bad)
+    assert main([str(good), str(bad)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert any(line.startswith(f"PASS {good}") for line in lines)
+    assert any(line.startswith(f"FAIL {bad}") for line in lines)
+    assert main([str(good)]) == 0

@@ -16,7 +16,7 @@ On a fresh machine, from the repository's root:
 | `make` | builds every view from source into `build/coif/` (GDS, SPICE, pins) |
 | `make test` | builds, runs pytest, then `signoff run` on every configuration in `signoff/` |
 
-`make` installs the Python packages it imports (gdstk and numpy) with pip
+`make` installs the Python packages it imports (gdstk, numpy and klayout) with pip
 when they are missing. `make test` also needs these tools on PATH, and
 stops with the names of any that are missing:
 
@@ -124,6 +124,22 @@ It fails on a missing or unreadable GDS. The planted fault
 `tests/faults/pair_centroid_shift.patch` moves one A group of the pair by one
 group pitch; `signoff run` applies it to a copy and expects the centroid test
 to fail.
+
+The ring check reads every built GDS and finds the guard rings as closed
+loops of tap. It fails on a ring with a gap, an n+ ring without n-well
+under it, a ring whose licon or mcon cuts leave more than 680 nm (two
+contact pitches) between neighbours, and a MOS gate or resistor body that
+no passing ring of the right kind encloses (p+ for NMOS and resistors, n+
+for PMOS). A cell with nothing to guard, such as the MiM capacitor, passes.
+
+```
+python3 -m coif.checks.rings build/coif/coif_nfet.gds
+make check-rings
+```
+
+Two planted faults go with it: `ring_gap.patch` cuts one contact pitch out
+of one side of every ring, and `ring_removed.patch` draws coif_nfet with no
+ring.
 
 Measured figures and their cross-checks are in `doc/primitives.md`.
 
