@@ -1,7 +1,9 @@
 # Reference primitives: measured figures
 
 The figures below come from `bash .ci/run` on a fresh clone of commit
-72e9278 (2026-12-23), which ran `signoff run signoff/coif.toml` whole. Each
+06c5855 (2026-12-23), which ran `signoff run signoff/coif.toml` whole; the
+pair and mirror figures are the same as at commit 72e9278, where they were
+first measured. Each
 figure is measured on the netlist that Magic extracted with wire resistance
 (`parasitics = "rc"`), with reltol = 1e-4.
 
@@ -59,10 +61,6 @@ only at its two ends, so that the output groups, which lie on average nearer
 the ends than the reference groups, see less drop.
 
 ## Resistor ratio
-
-The figures of this section and the next come from `signoff run
-signoff/coif.toml` at commit 0510b26 (2026-12-23), with wire resistance
-extracted on every measured cell.
 
 | Row | tt | ss_125c_1v62 | ff_m40c_1v98 | Limit |
 |---|---|---|---|---|
