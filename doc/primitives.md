@@ -1,11 +1,10 @@
 # Reference primitives: measured figures
 
 The figures below come from `bash .ci/run` on a fresh clone of commit
-06c5855 (2026-12-23), which ran `signoff run signoff/coif.toml` whole; the
+06c5855 (2026-12-23), which ran `signoff run signoff/coif.toml` whole. The
 pair and mirror figures are the same as at commit 72e9278, where they were
-first measured. Each
-figure is measured on the netlist that Magic extracted with wire resistance
-(`parasitics = "rc"`), with reltol = 1e-4.
+first measured. Each figure is measured on the netlist that Magic extracted
+with wire resistance (`parasitics = "rc"`), with reltol = 1e-4.
 
 | Row | tt | ss_125c_1v62 | ff_m40c_1v98 | Limit |
 |---|---|---|---|---|
