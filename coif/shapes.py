@@ -3,13 +3,9 @@
 from .tech import GRID, CUTS, rule
 
 
-def snap(value):
-    """Round a coordinate in nm to the manufacturing grid."""
-    return int(round(value / GRID)) * GRID
-
-
 def snap_down(value):
-    return (int(value) // GRID) * GRID
+    """The grid point at or below a coordinate in nm."""
+    return (int(value // 1) // GRID) * GRID
 
 
 class Rect:

@@ -4,7 +4,7 @@ import gdstk
 import pytest
 
 from coif.cell import Cell, um
-from coif.shapes import Rect, cut_array
+from coif.shapes import Rect, cut_array, snap_down
 from coif.tech import LAYERS, NFET
 
 
@@ -57,3 +57,9 @@ def test_duplicate_device_and_bad_pin_layer_fail():
         cell.device("m_0", NFET, ["d", "g", "s", "b"], w=1000, l=150)
     with pytest.raises(ValueError, match="routing layer"):
         cell.pin("x", "inout", "poly", Rect(0, 0, 100, 100))
+
+
+def test_snap_down_floors_negative_values():
+    assert snap_down(7) == 5
+    assert snap_down(-2.5) == -5
+    assert snap_down(-5) == -5

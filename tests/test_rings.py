@@ -145,11 +145,15 @@ def test_nfet_without_ring_fails(tmp_path):
     assert "missing ring: no guard ring around 2 NMOS gates" in message
 
 
-def test_nfet_in_n_ring_only_fails(tmp_path):
-    cell, _ = ring_cases.guarded("wrong_kind", device="nfet", ring="n")
+@pytest.mark.parametrize("device, ring, expected", [
+    ("nfet", "n", "no p+ guard ring, only n+"),
+    ("pfet", "p", "no n+ guard ring, only p+"),
+])
+def test_mos_in_ring_of_wrong_kind_fails(tmp_path, device, ring, expected):
+    cell, _ = ring_cases.guarded(f"{device}_in_{ring}", device=device, ring=ring)
     passed, message = checked(tmp_path, cell)
     assert not passed
-    assert "no p+ guard ring, only n+" in message
+    assert expected in message
 
 
 def test_pfet_in_n_ring_passes(tmp_path):
@@ -157,13 +161,6 @@ def test_pfet_in_n_ring_passes(tmp_path):
     passed, message = checked(tmp_path, cell)
     assert passed, message
     assert "2 PMOS gates" in message
-
-
-def test_pfet_in_p_ring_only_fails(tmp_path):
-    cell, _ = ring_cases.guarded("pfet_wrong_kind", device="pfet", ring="p")
-    passed, message = checked(tmp_path, cell)
-    assert not passed
-    assert "no n+ guard ring, only p+" in message
 
 
 def test_gate_across_the_well_edge_fails(tmp_path):
@@ -178,16 +175,14 @@ def test_resistor_in_p_ring_passes(tmp_path):
     assert "1 resistor body" in message
 
 
-def test_resistor_without_ring_fails(tmp_path):
-    passed, message = checked(tmp_path, ring_cases.resistor("bare_resistor"))
+@pytest.mark.parametrize("ring, expected", [
+    (None, "no guard ring around 1 resistor body"),
+    ("n", "no p+ guard ring, only n+"),
+])
+def test_resistor_without_p_ring_fails(tmp_path, ring, expected):
+    passed, message = checked(tmp_path, ring_cases.resistor(f"resistor_{ring}", ring=ring))
     assert not passed
-    assert "no guard ring around 1 resistor body" in message
-
-
-def test_resistor_in_n_ring_fails(tmp_path):
-    passed, message = checked(tmp_path, ring_cases.resistor("resistor_n", ring="n"))
-    assert not passed
-    assert "no p+ guard ring, only n+" in message
+    assert expected in message
 
 
 def test_capacitor_has_nothing_to_guard(tmp_path):

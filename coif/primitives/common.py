@@ -1,7 +1,7 @@
 """Wiring shared by the primitives."""
 
 from ..devices import via1
-from ..shapes import Rect
+from ..shapes import Rect, snap_down
 from ..tech import rule
 
 
@@ -12,8 +12,7 @@ def bars_to_ring(cell, row, ring, net):
         if bar_net != net:
             continue
         for bar in rects:
-            x0 = int(bar.cx) - width // 2
-            x0 -= x0 % 5
+            x0 = snap_down(bar.cx - width // 2)
             if side == "s":
                 cell.add("met1", Rect(x0, ring.sides["bottom"].y1, x0 + width, bar.y0 + 5))
             else:
@@ -32,7 +31,6 @@ def bar_to_strip(cell, bar, strip, x):
     """Join a gate bar on met1 to a met2 strip below or above it."""
     via1(cell, x, bar.cy)
     width = rule("via.1a") + 2 * rule("met2.5")
-    x0 = x - width // 2
-    x0 -= x0 % 5
+    x0 = snap_down(x - width // 2)
     low, high = sorted((bar.cy, strip.cy))
-    cell.add("met2", Rect(x0, int(low) - int(low) % 5, x0 + width, int(high) - int(high) % 5))
+    cell.add("met2", Rect(x0, snap_down(low), x0 + width, snap_down(high)))

@@ -2,6 +2,7 @@
 
 from ..cell import Cell
 from ..devices import Finger, mos_row, strips
+from ..shapes import snap_down
 from .common import bar_to_strip, bars_to_ring, strip_to_ring
 from .rings import guard_ring
 
@@ -34,7 +35,7 @@ def mirror(name, ratio, w, l, groups=2):
     bars_to_ring(cell, row, ring, "vss")
     strip_to_ring(cell, wires["vss"], ring)
     bar = row.bars[("n", "ref")][0]
-    bar_to_strip(cell, bar, wires["ref"], int(bar.cx) - int(bar.cx) % 5)
+    bar_to_strip(cell, bar, wires["ref"], snap_down(bar.cx))
     cell.pin("ref", "inout", "met2", wires["ref"])
     cell.pin("out", "inout", "met2", wires["out"])
     cell.pin("vss", "inout", "met1", ring.sides["bottom"])
