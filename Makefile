@@ -2,12 +2,12 @@
 
 PYTHON ?= python3
 BUILD ?= build
-CONFIGS := signoff/coif.toml
+CONFIGS := signoff/coif.toml signoff/sh_tia.toml
 SOURCES := $(shell find coif -name '*.py')
 SH_TIA := blocks/sh_tia
 TOOLS := ngspice magic netgen klayout signoff
 
-.PHONY: all views deps tools test check-centroid check-rings sizes op clean
+.PHONY: all views deps tools test check-centroid check-rings sizes op benches full clean
 
 all: views
 
@@ -41,6 +41,16 @@ sizes: deps
 # operating point of sh_tia at the corners and crossings
 op: deps
 	$(PYTHON) $(SH_TIA)/op.py --runs $(BUILD)/sh_tia/op
+
+# every sh_tia bench on the schematic at every corner, as the sign-off runs it
+benches: views
+	signoff sim signoff/sh_tia.toml thd settle loop_dm loop_cm supply drift pedestal isolation \
+	  --out $(BUILD)/signoff/benches
+
+# the long runs of the specification: THD on 256 held samples, 200 mismatch samples
+full: views
+	signoff sim signoff/sh_tia.toml thd --at periods=256 --out $(BUILD)/signoff/full_thd
+	signoff sim signoff/sh_tia.toml pedestal --samples 200 --out $(BUILD)/signoff/full_pedestal
 
 check-centroid: views
 	$(PYTHON) -m coif.checks.centroid $(BUILD)/coif/coif_pair.gds da db

@@ -1,0 +1,73 @@
+"""Hold-mode THD of sh_tia from the held samples, by FFT.
+
+Reads the record that benches/sh_tia/thd.sp writes (held.txt in
+$SIGNOFF_DIR, or the file named), takes the FFT of the samples with no
+window, and sums harmonics 2 to 10 on the bins they fold to (14, 21, 28,
+29, 22, 15, 8, 1 and 6 of a 64-sample record). It computes THD a second
+way with sinefit.py's least-squares fit and stops with an error where the
+two differ by more than 0.5 dB. Prints thd_hold_db, thd_fit_db, the
+fundamental's amplitude fund_mv (differential, peak) and the largest
+harmonic (largest_harmonic, largest_harmonic_dbc).
+"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from record import (RecordError, fundamental_bin, harmonic_bins, largest,  # noqa: E402
+                    read_record, thd_db)
+from sinefit import record_path, thd_fit_db  # noqa: E402
+
+AGREEMENT_DB = 0.5
+
+
+def amplitudes(samples):
+    """Peak amplitude of the fundamental and of each harmonic 2 to 10."""
+    count = len(samples)
+    spectrum = np.abs(np.fft.rfft(samples))
+
+    def amplitude(k):
+        # a bin inside the band holds half of a cosine's amplitude times N;
+        # the Nyquist bin holds all of it
+        return spectrum[k] / count * (1 if k == count // 2 else 2)
+
+    fundamental = amplitude(fundamental_bin(count))
+    harmonics = {h: amplitude(k) for h, k in harmonic_bins(count).items()}
+    return fundamental, harmonics
+
+
+def thd_fft_db(samples):
+    fundamental, harmonics = amplitudes(samples)
+    return thd_db(fundamental, harmonics)
+
+
+def agree(first, second, tolerance=AGREEMENT_DB):
+    if not abs(first - second) <= tolerance:
+        raise RecordError(f"the FFT gives {first:.3f} dB and the sine fit {second:.3f} dB, "
+                          f"more than {tolerance} dB apart")
+
+
+def main(argv):
+    try:
+        samples = read_record(record_path(argv))
+        fundamental, harmonics = amplitudes(samples)
+        fft = thd_db(fundamental, harmonics)
+        fitted = thd_fit_db(samples)
+        agree(fft, fitted)
+        order, size = largest(harmonics)
+    except RecordError as error:
+        print(f"thd: {error}", file=sys.stderr)
+        return 1
+    print(f"thd_hold_db = {fft:.3f}")
+    print(f"thd_fit_db = {fitted:.3f}")
+    print(f"fund_mv = {fundamental * 1e3:.3f}")
+    print(f"largest_harmonic = {order}")
+    print(f"largest_harmonic_dbc = {20 * math.log10(size / fundamental):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

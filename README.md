@@ -23,6 +23,9 @@ The sample-and-hold sh_tia has its own commands, described in
 |---|---|
 | `make sizes` | sweeps the kit with ngspice, sizes sh_tia from the thesis equations, prints every size and prediction, and writes `blocks/sh_tia/sizes.json` and its schematic netlists |
 | `make op` | runs the operating-point deck `benches/sh_tia/op.sp` at the corners and crossings |
+| `make benches` | runs every sh_tia bench on the schematic at the three corners with `signoff sim` and prints each figure (about 30 core-minutes) |
+| `make full` | the long runs: THD from 256 held samples, and the pedestal row on 200 mismatch samples |
+| `signoff run signoff/sh_tia.toml` | the sign-off of sh_tia; `make test` runs it |
 
 `make` installs the Python packages it imports (gdstk, numpy and klayout) with pip
 when they are missing. `make test` also needs these tools on PATH, and
@@ -38,7 +41,8 @@ stops with the names of any that are missing:
 is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending` with its reason, and `SIGNOFF FAIL` means that something
 failed that is not listed there. CI (`.ci/run`) installs the Python packages,
-runs `make test` and prints `signoff/pending`.
+runs `make test` (which signs off `signoff/coif.toml` and
+`signoff/sh_tia.toml`) and prints `signoff/pending`.
 
 ## Drawing a cell
 
@@ -151,13 +155,41 @@ ring.
 
 Measured figures and their cross-checks are in `doc/primitives.md`.
 
+## sh_tia benches
+
+`signoff/sh_tia.toml` includes the locked specification
+`signoff/sh_tia.limits.toml`, adds the project's row hold_isolation, and
+runs these decks of `benches/sh_tia/` at the three corners. Until the
+layout exists every row is measured on the schematic netlists in
+`build/sh_tia/`, and signoff prints it as met or missed "on the schematic".
+All benches feed ibias with 10 uA from vdd, load each output with 5 pF and
+start in track from the track operating point; trk's hold edges cross
+vdd/2 on whole microseconds.
+
+| Bench | Figure | Row |
+|---|---|---|
+| `thd.sp` | `thd_hold_db`: full-scale sine at 7/64 MHz, 1.2 Vppd out, the held output sampled 450 ns after each of 64 hold edges (after two periods of settling), FFT by `benches/measure/thd.py`, checked against the sine fit of `benches/measure/sinefit.py` | thd_hold, and thd_hold_1v5 at 1.5 V (stretch) |
+| `settle.sp` | `settle_ns`: held at -FS, input to +FS during the hold, from the track edge to the last exit from a 0.1 % band around the final value | settling |
+| `loop_dm.sp` | `pm_deg`: differential loop broken between the amplifier outputs and the R1 taps, Tian's (Middlebrook's) double injection | pm_dm |
+| `loop_cm.sp` | `pm_deg`: CMFB loop broken on vcntl | pm_cm |
+| `supply.sp` | `idd_ua`: supply current, ibias included, averaged over the fifth clock period with the full-scale sine in | supply_current |
+| `drift.sp` | `drift_mv`: largest change of the held output from 10 ns to 510 ns after the hold edge, of nine cases (-FS, 0, +FS, each with the input still, ramping up and ramping down at 0.825 V/us differential) | hold_drift |
+| `pedestal.sp` | `error_mv`: held output 100 ns after the third hold edge with zero input | pedestal_offset (40 mismatch samples), pedestal_corners |
+| `isolation.sp` | `isolation_mv`: larger change of the held output from 10 ns before to 400 ns after a full-scale input step during the hold, both directions | hold_isolation (the project's row) |
+
+thd.py stops with an error on a record that it cannot read whole (a
+missing file, a garbled line, a count other than the one in its header, a
+value that is not a number, a count that puts the tone between bins), and
+when the FFT and the sine fit differ by more than 0.5 dB. The figures of
+the last runs are in `doc/sh_tia.md`.
+
 ## Repository
 
 | Path | Contents |
 |---|---|
 | `coif/` | the library: `tech.py`, `shapes.py`, `cell.py`, `devices.py`, `primitives/`, `checks/` |
 | `blocks/sh_tia/` | the sample-and-hold: `size.py` and its kit sweep, `sizes.json`, `netlist.py` and the schematic netlists it writes, `op.py` |
-| `benches/` | ngspice decks: `coif/` for the primitive rows, `sh_tia/` for the block |
+| `benches/` | ngspice decks: `coif/` for the primitive rows, `sh_tia/` for the block; `measure/` the THD scripts |
 | `signoff/` | sign-off configurations, the locked limits, `pending` |
 | `tests/` | pytest; `cases/` holds inputs that the tests draw, `faults/` the planted patches |
 | `doc/` | measured figures of the reference cells, the sh_tia circuit and its design review |
