@@ -7,12 +7,14 @@ also covers the cases found while the block was sized, and the findings of
 the review of the changed plan. Each row gives the failing case, its
 severity, the fix or the reason for none, and what covers it. A check that
 does not exist yet says so and names the step that builds it. The
-specification's benches come with the bench issue. The acceptance faults come
-with the layout, because their patches act on the generators of both views.
+specification's benches exist and run on the schematic. The acceptance faults
+come with the layout, because their patches act on the generators of both
+views.
 Figures name their run: *size.py* is ``python3 blocks/sh_tia/size.py`` at the
 commit that adds this version of the file, *op* is ``make op`` on the same
-sizes, and *transient* is a schematic ngspice run that is not yet a committed
-bench.
+sizes, *transient* is a schematic ngspice run from before the committed benches,
+and *bench* is a figure of ``signoff run signoff/sh_tia.toml`` on the
+schematic in the CI run of commit cf267f9.
 
 Findings of the plan's reviews
 ------------------------------
@@ -56,7 +58,8 @@ Findings of the plan's reviews
        the input ramps. s1_stuck_closed is predicted to move the held output
        by 206 mV.
      - size.py drift and fault tables (exist). Transient: 0.027 mV, 0.054 mV and
-       0.010 mV, worst of the six drift cases at the three corners. The drift bench and the fault: not built.
+       0.010 mV, worst of the six drift cases at the three corners. Bench (drift,
+       nine cases): 0.031, 0.056 and 0.015 mV. The fault: not built.
    * - 4
      - serious
      - 60 dB of loop gain at fin cannot be met, and H left out M1's loads.
@@ -64,8 +67,8 @@ Findings of the plan's reviews
        fin 33.6 dB to 39.1 dB; predicted hold THD -88 dB at tt, with 6 dB
        kept for the resistors' voltage coefficient, which the kit does not
        model.
-     - size.py (exists). Transient: -93.3 dB from 64 held samples at tt. The
-       thd bench and the sine fit: not built.
+     - size.py (exists). Transient: -93.3 dB from 64 held samples at tt. Bench
+       (thd, FFT and sine fit): -93.5, -90.6 and -89.9 dB.
    * - 5
      - serious
      - The phase-margin rule left out CG and the spread of the passives.
@@ -73,8 +76,8 @@ Findings of the plan's reviews
        crossing with the passives at their extremes: least 79.0 deg at the
        corners and 71.4 deg at the crossings.
      - size.py loop table (exists). Tian in ngspice: 79.7, 80.3 and 77.8 deg
-       at the corners against 81.4, 82.8 and 79.0 predicted. The loop_dm
-       bench: not built.
+       at the corners against 81.4, 82.8 and 79.0 predicted. Bench
+       (loop_dm): 79.7, 80.3 and 77.8 deg.
    * - 6
      - serious
      - The switch check sat on the wrong corner; ``fs`` is the slow-NMOS
@@ -89,21 +92,26 @@ Findings of the plan's reviews
      - The offset budget left out the resistors and X.
      - Five-term budget from the kit's constants: 5.62 mV at 3 sigma.
      - size.py (exists). Transient: 40 seeded samples of the track operating
-       point gave sigma 2.07 mV, mean plus 3 sigma 6.27 mV. The
-       pedestal_offset row: not built.
+       point gave sigma 2.07 mV, mean plus 3 sigma 6.27 mV. Bench
+       (pedestal, 40 samples at tt): mean -0.05 mV, sigma 2.08 mV, mean
+       +/- 3 sigma from -6.30 to 6.19 mV.
    * - 8
      - serious
      - An NMOS CMFB pair cannot sense 0.81 V at -40 C, 1.62 V.
      - PMOS pair at vs of about 0.2 V, from a divider on the outputs.
      - size.py CMFB table: least tail margin 192 mV at fast NMOS, slow PMOS,
-       -40 C, 1.62 V; op at the crossings (exist). loop_cm: not built.
+       -40 C, 1.62 V; op at the crossings (exist). Bench (loop_cm): 86.0, 86.1 and 85.9
+       deg.
    * - 9
      - serious
      - The CI budget did not close.
      - reltol = 1e-4 in every run. One 66-period thd transient of the
        schematic at tt took 96 s to 178 s on one core, the longer with the
        second core busy; the budget allows 3 minutes.
-     - The budget is kept by the bench issue; nothing gates it yet.
+     - Bench: one 66-period run took 3.0 minutes on an idle core at tt,
+       and 3.2 to 4.2 minutes in CI with two runs on two cores; the six thd
+       runs took 22 core-minutes against the budget's 18, and CI 22 minutes
+       in all. Nothing gates the time.
    * - 10
      - moderate
      - A gap at the rising edge leaves D unclamped.
@@ -121,7 +129,7 @@ Findings of the plan's reviews
        is left over the margin across the grid.
      - size.py margin table (exists). Transient of the project row
        hold_isolation: 0.033 mV, 0.058 mV and 0.021 mV at the three corners.
-       The isolation bench: not built, listed as pending.
+       Bench (isolation): 0.033, 0.057 and 0.021 mV.
    * - 12
      - serious
      - A larger sink raises the offset, and the load term was left out.
@@ -158,8 +166,9 @@ Cases found while sizing
        scale turn it into 1.9 mV of drift at tt.
      - The reserve M12x runs all the time into its own node near X's level
        and is joined to X by a switch.
-     - Transient: 0.018 mV with the input still at full scale at tt. The drift
-       bench at full scale: not built.
+     - Transient: 0.018 mV with the input still at full scale at tt. Bench: the drift
+       bench's full-scale cases with the input still move 0.021 mV at tt
+       and 0.038 mV at ss_125c_1v62.
    * - 16
      - serious
      - A fast local amplifier with the matched pair at X crosses inside the
@@ -174,7 +183,9 @@ Cases found while sizing
        the outputs do not, and the output common mode ran to a rail at the
        next track phase.
      - The CMFB senses the outputs through a divider.
-     - Transient only; the supply and settle benches will show it: not built.
+     - Bench: the thd bench runs 66 clock periods at full scale and the
+       settle bench tracks for 2 us after a full-scale hold; both meet their
+       rows at the three corners.
    * - 18
      - moderate
      - A constant 60 uA through M12 would need the sink and M4 to match to
@@ -217,7 +228,7 @@ reviewer built test benches of its own and ran them in ngspice. Its findings:
      - Transient of the settle case before the second review: 178 ns, 205 ns and 263 ns at the
        corners, 217 ns at fs, 125 C, 1.98 V (final sizes: 159 ns, 190 ns,
        137 ns and 217 ns). size.py settling table (exists).
-       The settle bench: not built.
+       Bench (settle): 160, 190 and 138 ns.
    * - 21
      - serious
      - By the plan's own predictions rc_shorted and mirror_halved pass the
@@ -250,7 +261,8 @@ reviewer built test benches of its own and ran them in ngspice. Its findings:
      - minor
      - The CMFB model reads its crossover about half as high as ngspice.
      - Not mended; both margins exceed 84 deg.
-     - The loop_cm bench will measure it: not built.
+     - Bench (loop_cm): crossover 0.33, 0.23 and 0.45 MHz, 86.0, 86.1 and
+       85.9 deg, against size.py's 0.21 MHz at tt.
 
 Second review of the changed plan
 ---------------------------------
@@ -293,7 +305,8 @@ netlists at the corners. Its findings:
        the output was 0.12 V short after 5.5 us.
      - None in the circuit: every bench starts from the track operating
        point, and doc/sh_tia.md says so.
-     - The benches' start: not built.
+     - Every bench starts in track from the track operating point
+       (exists).
    * - 29
      - minor
      - The plan said X sits at vxref within a fraction of a millivolt, but X
@@ -312,4 +325,4 @@ netlists at the corners. Its findings:
      - The drift window of 510 ns does not fit a 500 ns hold at 50 % duty.
      - The drift runs hold for 1 us, as the plan's bench list says, and
        doc/sh_tia.md states it.
-     - The drift bench: not built.
+     - The drift bench holds for 1 us (exists).

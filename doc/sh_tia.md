@@ -120,7 +120,8 @@ adds this page. The schematic runs beside them used the same sizes: the loops
 by Tian's method in ngspice, the THD from a 66-period transient, the offset
 from 40 seeded mismatch samples of the track operating point, and settling,
 drift and isolation from transients set up as the specification describes
-them. None of these runs is a committed bench yet.
+them. These runs came before the committed benches; the sign-off figures of
+the benches are in the next section.
 
 | Figure | tt | ss_125c_1v62 | ff_m40c_1v98 | Row limit | Schematic runs at the same corners |
 |---|---|---|---|---|---|
@@ -155,3 +156,72 @@ distortion over the loop gain at fin and reads 5 dB worse than the transient.
 
 Simulation cannot show the voltage coefficient of res_high_po, which the kit
 models as a linear resistor, and 6 dB of the THD margin is kept for it.
+
+## Sign-off figures on the schematic
+
+`signoff run signoff/sh_tia.toml` runs the benches of `benches/sh_tia/` (the
+README lists them) on the schematic netlists at the three corners, because
+no cell is drawn yet; it prints every row as met "on the schematic" and
+keeps the row open. The figures below are from the CI run of commit cf267f9
+on a fresh clone, on two cores, on 2026-12-24; size.py's predictions are
+those of the previous section.
+
+| Row | Limit | tt | ss_125c_1v62 | ff_m40c_1v98 | size.py (tt, ss, ff) |
+|---|---|---|---|---|---|
+| thd_hold (dB) | at most -60 | -93.5 | -90.6 | -89.9 | -88.2, -87.6, -89.9 |
+| settling (ns) | at most 450 | 160 | 190 | 138 | 185, 245, 140 |
+| pm_dm (deg) | at least 55 | 79.7 | 80.3 | 77.8 | 81.4, 82.8, 79.0 |
+| pm_cm (deg) | at least 45 | 86.0 | 86.1 | 85.9 | 88.4, 88.2, 88.5 |
+| supply_current (uA) | at most 700 | 364 | 351 | 381 | 387, 376, 401 |
+| hold_drift (mV) | at most 1 | 0.031 | 0.056 | 0.015 | 0.007, 0.009, 0.006 |
+| pedestal_offset (mV) | within 10, mean +/- 3 sigma of 40 samples at tt | -6.30 to 6.19 (mean -0.05, sigma 2.08) | | | 5.62 (3 sigma) |
+| pedestal_corners (mV) | within 10 | -5e-8 | -4e-8 | 2e-8 | 0.011, 0.003, 0.018 |
+| hold_isolation (mV), the project's row | at most 1 | 0.033 | 0.057 | 0.021 | 0.041, 0.053, 0.035 |
+| thd_hold_1v5 (dB), stretch | at most -60 at 1.5 V | -93.7 | -82.3 | -87.0 | none: size.py's grid stops at 1.62 V |
+
+The crossover of the differential loop is at 7.38 MHz, 5.54 MHz and
+10.0 MHz, and of the CMFB loop at 0.33 MHz, 0.23 MHz and 0.45 MHz (loop_dm
+and loop_cm print them as fu_mhz). The FFT and the sine fit gave the same
+THD to 0.001 dB at every corner; the held samples are coherent, so the two
+methods see the same bins, and the check is there to catch a wrong bin or
+a record read in part.
+
+Where the schematic and size.py differ by more than 20 %:
+
+- hold_drift, 3 to 6 times the prediction. size.py counts the ramp through
+  Zin and a tenth of a side's droop, and nothing else. The benches show the
+  largest drift with the input held at full scale and still: case 0 of the
+  drift bench moves 0.021 mV at tt, and case 3 (zero input, still) moves
+  0.0002 mV. A scratch run of that case at tt read the held output at
+  11 ns, 50 ns, 300 ns and 990 ns after the hold edge: it falls by 0.018 mV
+  in the first 50 ns and then stays within 0.0005 mV. So the figure is the
+  tail of the hold transition, which the 10 ns start of the window still
+  catches, at full scale where the two halves do not cancel. It is 18
+  times below the limit at its worst corner.
+- thd_hold at tt (5.3 dB, a factor 1.8 in harmonic amplitude) and ss
+  (3.0 dB). size.py divides the second stage's open-loop distortion by the
+  loop gain at fin; it is a bound, and the held samples come out cleaner.
+  At ff the two agree.
+- settling at ss_125c_1v62 (245 ns against 190 ns). The estimate adds the
+  slewing time to a linear settling of ln(1000) time constants, as if the
+  linear part started from the whole step; it starts from what is left
+  when slewing ends.
+- hold_isolation at ff_m40c_1v98 (0.035 mV against 0.021 mV). size.py's
+  Zin rests on its model of the local loop of X, which disagrees with
+  `make op` (see above); the error is largest at ff.
+- pedestal_corners. size.py gives 2 % of one side's charge injection; the
+  row reads the differential output of a symmetric schematic, where the
+  two sides' pedestals cancel to within the simulator's tolerance. The
+  pedestal reaches the output through mismatch, which pedestal_offset
+  measures.
+
+Every transient bench steps at most 2 ns. At tt a step of 0.5 ns moved the
+settling time by 0.4 ns, the drift by 0.001 mV, the supply current by
+0.002 uA and a mismatch sample of the pedestal by 0.0003 mV, and took twice
+as long. One thd run of 66 periods at reltol = 1e-4 took 3.0 minutes on one
+core of an idle machine at tt, and 3.2 to 4.2 minutes a run in CI, where
+two runs share two cores: 22 core-minutes for the six thd runs against the
+architecture's 18. The whole sh_tia sign-off took 39 core-minutes of
+simulation (thd 22, pedestal 9.9, drift 3.1, supply 1.4, isolation 1.0,
+settle 0.6, loops 0.7), and CI 22 minutes in all.
+
