@@ -1,6 +1,4 @@
-"""Hold-mode THD: the FFT (benches/measure/thd.py) and the least-squares fit
-(benches/measure/sinefit.py) on records with a known harmonic content, on
-bad records, and on a record from the thd bench."""
+"""Hold-mode THD by FFT and by sine fit"""
 
 import math
 import subprocess

@@ -1,11 +1,4 @@
-"""Read the held-sample record that benches/sh_tia/thd.sp writes.
-
-The record is a line "periods = N" followed by N lines "held = VALUE", one
-held differential output voltage each, in clock order. Anything else (a
-missing file, a garbled or extra line, a sample count other than N, a value
-that is not a finite number) raises RecordError: a figure is never computed
-from a record that was not read whole.
-"""
+"""Held-sample record of the thd bench"""
 
 import math
 import re
@@ -22,10 +15,11 @@ HELD_LINE = re.compile(rf"^held\s*=\s*(\S+)$")
 
 
 class RecordError(Exception):
-    """The record cannot be read as a whole set of held samples."""
+    pass
 
 
 def read_record(path):
+    """Samples of a record: a line "periods = N", then N lines "held = VALUE"."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no such record")

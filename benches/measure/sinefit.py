@@ -1,10 +1,4 @@
-"""Hold-mode THD by least squares: the second method beside thd.py's FFT.
-
-Fits a constant, the fundamental and harmonics 2 to 10 at the known
-frequency (fin / fs = 7/64) to the held samples, and gives THD from the
-fitted amplitudes. Usage: python3 benches/measure/sinefit.py [RECORD]
-(default: held.txt in $SIGNOFF_DIR). Prints thd_fit_db = VALUE.
-"""
+"""Hold-mode THD by least-squares sine fit"""
 
 import math
 import sys
@@ -18,7 +12,7 @@ from record import (FIN_OVER_FS, HARMONICS, RecordError, harmonic_bins,  # noqa:
 
 
 def fit(samples):
-    """Amplitudes of the fundamental (harmonic 1) and harmonics 2 to 10."""
+    """Amplitudes of a constant, the tone and its harmonics 2 to 10 fitted at the known frequency"""
     count = len(samples)
     harmonic_bins(count)   # the record's contract: a whole number of tone periods
     cycles, period = FIN_OVER_FS
@@ -46,6 +40,7 @@ def thd_fit_db(samples):
 
 
 def record_path(argv):
+    """The record named on the command line, or held.txt in the run folder"""
     if len(argv) > 1:
         return Path(argv[1])
     import os

@@ -1,14 +1,4 @@
-"""Hold-mode THD of sh_tia from the held samples, by FFT.
-
-Reads the record that benches/sh_tia/thd.sp writes (held.txt in
-$SIGNOFF_DIR, or the file named), takes the FFT of the samples with no
-window, and sums harmonics 2 to 10 on the bins they fold to (14, 21, 28,
-29, 22, 15, 8, 1 and 6 of a 64-sample record). It computes THD a second
-way with sinefit.py's least-squares fit and stops with an error where the
-two differ by more than 0.5 dB. Prints thd_hold_db, thd_fit_db, the
-fundamental's amplitude fund_mv (differential, peak) and the largest
-harmonic (largest_harmonic, largest_harmonic_dbc).
-"""
+"""Hold-mode THD of sh_tia by FFT"""
 
 import math
 import sys
@@ -25,7 +15,7 @@ AGREEMENT_DB = 0.5
 
 
 def amplitudes(samples):
-    """Peak amplitude of the fundamental and of each harmonic 2 to 10."""
+    """Peak amplitude of the tone and of each harmonic 2 to 10, no window"""
     count = len(samples)
     spectrum = np.abs(np.fft.rfft(samples))
 
@@ -51,6 +41,7 @@ def agree(first, second, tolerance=AGREEMENT_DB):
 
 
 def main(argv):
+    # check the FFT against the sine fit before printing either
     try:
         samples = read_record(record_path(argv))
         fundamental, harmonics = amplitudes(samples)
