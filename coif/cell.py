@@ -4,8 +4,14 @@ from pathlib import Path
 
 import gdstk
 
-from .shapes import Rect, bounding
+import numbers
+
+from .shapes import Rect, bounding, spice_name
 from .tech import LAYERS, LABEL, PIN, DBU_UM
+
+# every cell written in this run, by its file, so that a second cell of the
+# same name cannot overwrite the first without notice
+WRITTEN = {}
 
 
 def um(nm):
@@ -18,9 +24,9 @@ class Device:
     """One kit device with its terminal nets, in the kit's terminal order."""
 
     def __init__(self, name, model, nodes, **params):
-        self.name = name
+        self.name = spice_name(name, "device")
         self.model = model
-        self.nodes = list(nodes)
+        self.nodes = [spice_name(node, f"net of device {name}") for node in nodes]
         self.params = params
 
     def renamed(self, prefix, nets):
@@ -33,9 +39,9 @@ class Device:
 
 
 def _value(value):
-    if isinstance(value, int):
-        return um(value)
-    return str(value)
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+        raise ValueError(f"device parameter {value!r} is not a whole number of nm")
+    return um(int(value))
 
 
 class Pin:
@@ -48,11 +54,12 @@ class Pin:
 
 class Cell:
     def __init__(self, name):
-        self.name = name
+        self.name = spice_name(name, "cell")
         self.shapes = []
         self.devices = []
         self.pins = []
         self.ports = []
+        self.prefixes = set()
 
     # geometry
     def add(self, layer, rect):
@@ -83,18 +90,28 @@ class Cell:
         return dev
 
     def pin(self, name, direction, layer, rect):
+        spice_name(name, f"{self.name}: pin")
         if layer not in PIN:
             raise ValueError(f"{self.name}: pin {name} is not on a routing layer")
+        if name in self.ports:
+            raise ValueError(f"{self.name}: pin {name} twice")
         self.pins.append(Pin(name, direction, layer, rect))
-        if name not in self.ports:
-            self.ports.append(name)
+        self.ports.append(name)
 
     def place(self, child, dx, dy, prefix, nets):
         """Copy a child cell's shapes and devices; nets maps its ports to ours."""
+        spice_name(prefix, f"{self.name}: prefix")
+        if prefix in self.prefixes:
+            raise ValueError(f"{self.name}: prefix {prefix} is used twice")
+        self.prefixes.add(prefix)
+        renamed = [dev.renamed(prefix, nets) for dev in child.devices]
+        names = {dev.name for dev in self.devices}
+        for dev in renamed:
+            if dev.name in names:
+                raise ValueError(f"{self.name}: device {dev.name} twice")
         for layer, rect in child.shapes:
             self.shapes.append((layer, rect.moved(dx, dy)))
-        for dev in child.devices:
-            self.devices.append(dev.renamed(prefix, nets))
+        self.devices += renamed
 
     # views
     def gds_cell(self):
@@ -138,6 +155,10 @@ class Cell:
 
     def write(self, folder):
         folder = Path(folder)
+        key = (folder.resolve(), self.name)
+        if WRITTEN.get(key, self) is not self:
+            raise ValueError(f"another cell named {self.name} was written to {folder} in this run")
+        WRITTEN[key] = self
         folder.mkdir(parents=True, exist_ok=True)
         self.write_gds(folder / f"{self.name}.gds")
         self.write_spice(folder / f"{self.name}.spice")

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from .shapes import Rect, bounding, centered, cut_array, positions, snap_down
+from .shapes import Rect, bounding, centered, cut_array, positions, snap_down, whole
 from .tech import (CAP_MIM, NFET, PFET, RES_CONTACT_SPACE, RES_HIGH_PO, RES_WIDTHS,
                    rule)
 
@@ -18,6 +18,9 @@ COLUMN_M1 = rule("via.1a") + 2 * rule("via.4a")
 STRIP_M2 = 300
 STRIP_SPACE = 200
 VIA_PAD = rule("via.1a") + 2 * rule("via.5a")
+STRIP_PITCH = STRIP_M2 + STRIP_SPACE
+# gate bars of one side keep these spacings on each layer they draw
+BAR_SPACINGS = (("poly", "poly.2"), ("npc", "npc.2"), ("li", "li.3"), ("met1", "met1.2"))
 
 
 @dataclass
@@ -113,25 +116,65 @@ def gate_bar(cell, x0, x1, y0):
     return cell.add("met1", metal)
 
 
-def mos_row(cell, kind, w, l, fingers, diffs, body, sources=None, x0=0, y0=0):
+def beside_room(count):
+    """Room between the diffusion and the gate bars for count strips beside the row"""
+    return count * STRIP_PITCH + STRIP_SPACE if count else 0
+
+
+def mos_row(cell, kind, w, l, fingers, diffs, body, sources=None, x0=0, y0=0, room=None):
     """Draw a row of fingers sharing diffusion and add one device per finger.
 
     fingers: Finger for each gate, left to right; diffs: the n + 1 diffusion
-    nets; sources: the source net of each device, which fixes d and s.
+    nets; sources: the source net of each device, which fixes d and s;
+    room: extra space {"n": nm, "s": nm} between the diffusion and the gate
+    bars, for terminal strips beside a row too narrow to carry them.
     """
     if kind not in ("nfet", "pfet"):
         raise ValueError(f"unknown MOS kind {kind}")
+    w = whole(w, "w")
+    l = whole(l, "l")
+    if not fingers:
+        raise ValueError("fingers: a row needs at least one finger")
     if len(diffs) != len(fingers) + 1:
         raise ValueError("a row needs one more diffusion net than fingers")
     if w < rule("diff/tap.2") or l < rule("poly.1a"):
-        raise ValueError(f"W = {w} nm, L = {l} nm is under the kit's minimum")
+        raise ValueError(f"W = {w} nm, L = {l} nm is under the kit's minimum "
+                         f"(diff/tap.2 {rule('diff/tap.2')} nm, poly.1a {rule('poly.1a')} nm)")
     if w % 5 or l % 5:
         raise ValueError("W and L must lie on the 5 nm grid")
+    for finger in fingers:
+        if finger.side not in ("n", "s", "both"):
+            raise ValueError(f"unknown gate side {finger.side}")
     sources = sources or {}
+    for device, net in sources.items():
+        sides = {diffs[index + step] for index, finger in enumerate(fingers)
+                 if finger.device == device for step in (0, 1)}
+        if not sides:
+            raise ValueError(f"sources: no finger of device {device} in the row")
+        if net not in sides:
+            raise ValueError(f"sources: {net} is not a diffusion net of device {device} "
+                             f"(it has {', '.join(sorted(sides))})")
+    room = {"n": 0, "s": 0, **(room or {})}
     model = NFET if kind == "nfet" else PFET
     count = len(fingers)
     pitch = l + INNER_SD
     x1 = x0 + 2 * END_SD + count * l + (count - 1) * INNER_SD
+    bar_y0 = {"n": y0 + w + BAR_GAP + room["n"], "s": y0 - BAR_GAP - BAR_HEIGHT - room["s"]}
+
+    # gate bars, one for each run of one gate net on one side
+    gate_x = [x0 + END_SD + index * pitch for index in range(count)]
+    runs = {}
+    for side in ("n", "s"):
+        runs[side] = []
+        for index, finger in enumerate(fingers):
+            if finger.side not in (side, "both"):
+                continue
+            if runs[side] and runs[side][-1][0] == finger.gate:
+                runs[side][-1][1].append(gate_x[index])
+            else:
+                runs[side].append((finger.gate, [gate_x[index]]))
+        check_bar_spacing(side, [(net, xs[0], xs[-1] + l) for net, xs in runs[side]], bar_y0[side])
+
     diff = cell.add("diff", Rect(x0, y0, x1, y0 + w))
     implant = "nsdm" if kind == "nfet" else "psdm"
     cell.add(implant, diff.grow(rule("nsd.5a")))
@@ -139,11 +182,9 @@ def mos_row(cell, kind, w, l, fingers, diffs, body, sources=None, x0=0, y0=0):
     # gates and their stubs
     gates = []
     for index, finger in enumerate(fingers):
-        gx = x0 + END_SD + index * pitch
-        if finger.side not in ("n", "s", "both"):
-            raise ValueError(f"unknown gate side {finger.side}")
-        top = y0 + w + (BAR_GAP if finger.side != "s" else rule("poly.8"))
-        bottom = y0 - (BAR_GAP if finger.side != "n" else rule("poly.8"))
+        gx = gate_x[index]
+        top = y0 + w + (BAR_GAP + room["n"] if finger.side != "s" else rule("poly.8"))
+        bottom = y0 - (BAR_GAP + room["s"] if finger.side != "n" else rule("poly.8"))
         cell.add("poly", Rect(gx, bottom, gx + l, top))
         gates.append((finger, Rect(gx, y0, gx + l, y0 + w)))
 
@@ -168,51 +209,91 @@ def mos_row(cell, kind, w, l, fingers, diffs, body, sources=None, x0=0, y0=0):
         cell.device(f"{finger.device}_{number}", model,
                     [drain, finger.gate, source, body], w=w, l=l)
 
-    # gate bars, one for each run of one gate net on one side
     bars = {}
     for side in ("n", "s"):
-        runs = []
-        for finger, rect in gates:
-            if finger.side not in (side, "both"):
-                continue
-            if runs and runs[-1][0] == finger.gate:
-                runs[-1][1].append(rect)
-            else:
-                runs.append((finger.gate, [rect]))
-        bar_y0 = y0 + w + BAR_GAP if side == "n" else y0 - BAR_GAP - BAR_HEIGHT
-        for net, rects in runs:
-            span = bounding(rects)
-            bars.setdefault((side, net), []).append(gate_bar(cell, span.x0, span.x1, bar_y0))
+        for net, xs in runs[side]:
+            bars.setdefault((side, net), []).append(gate_bar(cell, xs[0], xs[-1] + l, bar_y0[side]))
 
     row = Row(kind, w, l, diff, columns, gates, bars)
     row.extent = cell.bbox([layer for layer in ("diff", "poly", "li", "met1", "npc")])
     return row
 
 
-def strips(cell, row, order, x0=None, x1=None):
-    """met2 strips across the row, one for each net of order (top first),
-    each joined by via1 to the diffusion columns of its net."""
+def check_bar_spacing(side, spans, y0):
+    """Refuse gate bars of one side that would come closer than their layers allow"""
+    from .cell import Cell
+    drawn = []
+    for net, x0, x1 in spans:
+        scratch = Cell("scratch")
+        gate_bar(scratch, x0, x1, y0)
+        drawn.append((net, scratch))
+    for (first, left), (second, right) in zip(drawn, drawn[1:]):
+        for layer, name in BAR_SPACINGS:
+            gap = bounding(right.layer(layer)).x0 - bounding(left.layer(layer)).x1
+            if gap < rule(name):
+                raise ValueError(f"fingers: the gate bars of {first} and {second} on side {side} "
+                                 f"would be {gap} nm apart on {layer}, under {name} "
+                                 f"({rule(name)} nm); lengthen L or move one bar to the other side")
+
+
+def strip_span(row):
+    """Lowest and highest centre of a met2 strip over the row's contact columns"""
     top = min(rect.y1 for _, rect in row.columns) - rule("via.5a") - rule("via.1a") // 2
     bottom = max(rect.y0 for _, rect in row.columns) + rule("via.5a") + rule("via.1a") // 2
-    pitch = STRIP_M2 + STRIP_SPACE
-    needed = (len(order) - 1) * pitch
-    if needed > top - bottom:
-        raise ValueError(f"W = {row.w} nm holds no {len(order)} strips")
-    first = snap_down((top + bottom + needed) / 2)
+    return bottom, top
+
+
+def strips_fit(kind, w, l, count):
+    """Whether count strips fit over a row of width w"""
+    from .cell import Cell
+    row = mos_row(Cell("scratch"), kind, w, l, [Finger("m", "g", "n")], ["a", "b"], "body")
+    bottom, top = strip_span(row)
+    return (count - 1) * STRIP_PITCH <= top - bottom
+
+
+def strips(cell, row, order, x0=None, x1=None, beside=None):
+    """met2 strips, one for each net of order, each joined by via1 to the
+    diffusion columns of its net. They run over the row (top first), or,
+    with beside = {"n": nets, "s": nets} (nearest first), beside it in the
+    room that mos_row left between the diffusion and the gate bars."""
     reach = rule("via.1a") // 2 + rule("met2.5")
     if x0 is None:
         x0 = snap_down(min(rect.cx for _, rect in row.columns) - reach)
     if x1 is None:
         x1 = -snap_down(-(max(rect.cx for _, rect in row.columns) + reach))
     result = {}
-    for index, net in enumerate(order):
-        cy = first - index * pitch
-        strip = cell.add("met2", Rect(x0, cy - STRIP_M2 // 2, x1, cy + STRIP_M2 // 2))
-        result[net] = strip
-        for column_net, rect in row.columns:
-            if column_net == net:
-                cut = centered(rect.cx, cy, rule("via.1a"), rule("via.1a"))
-                cell.add("via", cut)
+    if beside is None:
+        bottom, top = strip_span(row)
+        needed = (len(order) - 1) * STRIP_PITCH
+        if needed > top - bottom:
+            raise ValueError(f"W = {row.w} nm holds no {len(order)} strips")
+        first = snap_down((top + bottom + needed) / 2)
+        for index, net in enumerate(order):
+            cy = first - index * STRIP_PITCH
+            result[net] = cell.add("met2", Rect(x0, cy - STRIP_M2 // 2, x1, cy + STRIP_M2 // 2))
+            for column_net, rect in row.columns:
+                if column_net == net:
+                    cell.add("via", centered(rect.cx, cy, rule("via.1a"), rule("via.1a")))
+        return result
+
+    # beside the row: each column of the net reaches out to its strip on met1
+    placed = [net for side in ("n", "s") for net in beside.get(side, [])]
+    if sorted(placed) != sorted(order):
+        raise ValueError(f"beside places {placed}, not the strips {list(order)}")
+    for side, sign in (("n", 1), ("s", -1)):
+        edge = row.diff.y1 if side == "n" else row.diff.y0
+        for index, net in enumerate(beside.get(side, [])):
+            cy = edge + sign * (STRIP_SPACE + STRIP_M2 // 2 + index * STRIP_PITCH)
+            result[net] = cell.add("met2", Rect(x0, cy - STRIP_M2 // 2, x1, cy + STRIP_M2 // 2))
+            for column_net, rect in row.columns:
+                if column_net != net:
+                    continue
+                cut = via1(cell, rect.cx, cy, horizontal=False)
+                pad = centered(cut.cx, cut.cy, rect.width, VIA_PAD)
+                if side == "n":
+                    cell.add("met1", Rect(rect.x0, rect.y0, rect.x1, pad.y1))
+                else:
+                    cell.add("met1", Rect(rect.x0, pad.y0, rect.x1, rect.y1))
     return result
 
 
@@ -225,10 +306,15 @@ def res_high_po(cell, name, x0, y0, w, l, nodes):
     (x0, y0); nodes are the bottom end, the top end and the substrate.
     Returns the met1 of the bottom and top heads. The caller draws rpm,
     psdm and npc over the whole array."""
+    w = whole(w, "w")
+    l = whole(l, "l")
     if w not in RES_WIDTHS:
         raise ValueError(f"res_high_po comes in widths {sorted(RES_WIDTHS)} nm, not {w}")
-    if l < 500 or l % 5:
-        raise ValueError(f"res_high_po length {l} nm is under 500 nm or off the grid")
+    # Magic reads licon.8a of body beside each contact slot as terminal
+    least = rule("P+ poly.1a") + 2 * rule("licon.8a")
+    if l < least or l % 5:
+        raise ValueError(f"res_high_po length l = {l} nm is under {least} nm (P+ poly.1a "
+                         f"plus licon.8a at each end) or off the grid")
     cell.add("poly", Rect(x0, y0, x0 + w, y0 + 2 * RES_HEAD + l))
     cell.add("poly_res", Rect(x0, y0 + RES_HEAD, x0 + w, y0 + RES_HEAD + l))
     heads = []
@@ -250,6 +336,8 @@ def res_high_po(cell, name, x0, y0, w, l, nodes):
 def cap_mim_m3_1(cell, name, x0, y0, w, l, nodes):
     """One MiM unit: capm with its via3 array. The caller draws the met3
     bottom plate and the met4 top plate; nodes are top, then bottom."""
+    w = whole(w, "w")
+    l = whole(l, "l")
     if min(w, l) < rule("capm.1") or w % 5 or l % 5:
         raise ValueError(f"MiM unit {w} x {l} nm is under capm.1 or off the grid")
     capm = cell.add("capm", Rect(x0, y0, x0 + w, y0 + l))

@@ -1,11 +1,39 @@
 """Snapped rectangles and cut arrays."""
 
+import numbers
+import re
+
 from .tech import GRID, CUTS, rule
+
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 def snap_down(value):
     """The grid point at or below a coordinate in nm."""
     return (int(value // 1) // GRID) * GRID
+
+
+def whole(value, name, least=None):
+    """An int from an int, an integral float or a numpy integer; sizes are in nm"""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise ValueError(f"{name} = {value!r} is not a number")
+    if isinstance(value, numbers.Integral):
+        value = int(value)
+    elif float(value).is_integer():
+        value = int(value)
+    else:
+        raise ValueError(f"{name} = {value!r} is not a whole number (sizes are integers in nm)")
+    if least is not None and value < least:
+        raise ValueError(f"{name} = {value} is under {least}")
+    return value
+
+
+def spice_name(name, what):
+    """A name that SPICE and the GDS labels read as one token"""
+    if not isinstance(name, str) or not NAME.fullmatch(name):
+        raise ValueError(f"{what} {name!r} is not a name: use letters, digits and _, "
+                         f"starting with a letter or _")
+    return name
 
 
 class Rect:

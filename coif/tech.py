@@ -75,6 +75,7 @@ RULES = {
     "licon.14": 190,        # poly contact to diffusion
     "licon.15": 100,        # npc enclosure of a poly contact
     "npc.1": 270,
+    "npc.2": 270,
     "nsd.1": 380,           # implant width
     "nsd.2": 380,           # implant spacing
     "nsd.5a": 125,          # implant enclosure of diffusion or tap
@@ -119,6 +120,7 @@ RULES = {
     "licon.1c": 2000,       # poly resistor contact length
     "licon.2b": 350,        # poly resistor contact spacing
     "poly.9": 480,          # poly resistor spacing to poly and diffusion
+    "P+ poly.1a": 350,      # res_high_po body width, as Magic reads the body
     "rpm.1a": 1270,
     "rpm.3": 200,           # rpm enclosure of the resistor poly
     "LU.2": 15000,          # n-diffusion distance to a p-tap

@@ -70,3 +70,12 @@ def test_unknown_device_fails(tmp_path):
     labelled_row("abba", ["a", "b", "b", "a"]).write_gds(path)
     with pytest.raises(LayoutError, match="no gate area"):
         check(path, "da", "dc")
+
+
+def test_one_net_twice_is_refused(tmp_path, capsys):
+    path = tmp_path / "abba.gds"
+    labelled_row("abba", ["a", "b", "b", "a"]).write_gds(path)
+    with pytest.raises(ValueError, match="da twice"):
+        check(path, "da", "da")
+    assert main([str(path), "da", "da"]) == 1
+    assert "FAIL" in capsys.readouterr().out

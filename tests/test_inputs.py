@@ -113,3 +113,8 @@ def test_mim_array_pins_keep_their_layers():
     cell = mim_array("c", w=11200, l=11200, columns=1, rows=1)
     assert [pin.name for pin in cell.pins] == ["top", "bottom"]
     assert isinstance(cell.pins[0].rect, Rect)
+
+
+def test_links_that_cannot_fit_beside_short_units_are_refused():
+    with pytest.raises(ValueError, match="lengthen the units"):
+        resistor_array("short", w=350, l=510, order="abcdefgabcdefg")

@@ -2,14 +2,19 @@
 
 from pathlib import Path
 
+import numpy
 import pytest
 
+from coif.cell import Cell
 from coif.checks.layout import LayoutError
 from coif.checks.rings import MAX_GAP, PITCH, REACH, check, main
+from coif.primitives import rings
+from coif.primitives.rings import guard_ring
 from coif.shapes import Rect
 from tests.cases import ring_cases
 
 BUILT = Path(__file__).resolve().parents[1] / "build" / "coif"
+AREA = Rect(0, 0, 3000, 2000)
 
 
 def checked(tmp_path, cell):
@@ -156,6 +161,38 @@ def test_mos_in_ring_of_wrong_kind_fails(tmp_path, device, ring, expected):
     assert expected in message
 
 
+@pytest.mark.parametrize("device, expected", [
+    ("nfet", "wrong well: 2 NMOS gates in an n-well (first at ("),
+    ("pfet", "wrong well: 2 PMOS gates outside any n-well (first at ("),
+], ids=["nfet_in_n", "pfet_in_p"])
+def test_mos_in_ring_of_wrong_kind_with_its_well_fails(tmp_path, device, expected):
+    cell = ring_cases.wrong_kind(f"{device}_wrong_ring", device)
+    passed, message = checked(tmp_path, cell)
+    assert not passed, message
+    assert expected in message
+    assert "missing ring: no " in message
+
+
+@pytest.mark.parametrize("nsdm, psdm, expected", [
+    (False, None, "no implant: 2 MOS gates under neither nsdm nor psdm (first at ("),
+    (True, "whole", "both implants: 2 MOS gates under both nsdm and psdm (first at ("),
+    (True, "end", "both implants: 2 MOS gates under both nsdm and psdm (first at ("),
+    (False, "end", "part implant: 2 MOS gates only partly under psdm (first at ("),
+], ids=["neither", "both", "psdm_at_end", "psdm_at_end_only"])
+def test_gate_without_exactly_one_implant_fails(tmp_path, nsdm, psdm, expected):
+    cell = ring_cases.implants(f"implants_{nsdm}_{psdm}", nsdm, psdm)
+    passed, message = checked(tmp_path, cell)
+    assert not passed, message
+    assert expected in message
+
+
+def test_p_ring_in_well_fails(tmp_path):
+    passed, message = checked(tmp_path, ring_cases.p_ring_in_well("p_in_well"))
+    assert not passed, message
+    assert "p+ ring at" in message and "has n-well under" in message
+    assert "only a failing p+ ring around 2 NMOS gates" in message
+
+
 def test_pfet_in_n_ring_passes(tmp_path):
     cell, _ = ring_cases.guarded("pfet", device="pfet", ring="n")
     passed, message = checked(tmp_path, cell)
@@ -232,3 +269,45 @@ def test_one_failing_file_fails_the_run(tmp_path, capsys):
     assert any(line.startswith(f"PASS {good}") for line in lines)
     assert any(line.startswith(f"FAIL {bad}") for line in lines)
     assert main([str(good)]) == 0
+
+
+def test_least_clearance_is_the_implant_and_tap_spacing():
+    assert rings.MIN_CLEARANCE == 270
+
+
+@pytest.mark.parametrize("step", [None, 5], ids=["zero", "one_step_under"])
+def test_clearance_under_the_least_is_refused(step):
+    clearance = 0 if step is None else rings.MIN_CLEARANCE - step
+    print(f"drawing a ring {clearance} nm clear of its device")
+    with pytest.raises(ValueError, match=f"clearance {clearance} nm .*{rings.MIN_CLEARANCE} nm"):
+        guard_ring(Cell("tight"), AREA, "p", "b", clearance=clearance)
+
+
+@pytest.mark.parametrize("device, ring", [("nfet", "p"), ("pfet", "n")])
+def test_least_clearance_is_drawn_and_passes(tmp_path, device, ring):
+    cell, drawn = ring_cases.guarded(f"least_{device}", device, ring,
+                                     clearance=rings.MIN_CLEARANCE)
+    diff = cell.layer("diff")[0]
+    assert drawn.inner.x0 == diff.x0 - rings.MIN_CLEARANCE
+    passed, message = checked(tmp_path, cell)
+    assert passed, message
+
+
+@pytest.mark.parametrize("clearance", [400.0, numpy.int64(400), numpy.float64(400)],
+                         ids=["float", "numpy_int", "numpy_float"])
+def test_whole_clearance_of_another_type_is_converted(clearance):
+    drawn = guard_ring(Cell("converted"), AREA, "p", "b", clearance=clearance)
+    assert drawn.inner == AREA.grow(400)
+    assert all(type(value) is int for value in drawn.inner.tuple())
+
+
+@pytest.mark.parametrize("clearance", [400.5, numpy.float64(402.5), "400", None, True],
+                         ids=["fraction", "numpy_fraction", "text", "none", "bool"])
+def test_clearance_of_no_whole_nm_is_refused(clearance):
+    with pytest.raises(ValueError, match="clearance"):
+        guard_ring(Cell("odd"), AREA, "p", "b", clearance=clearance)
+
+
+def test_unknown_ring_kind_is_refused():
+    with pytest.raises(ValueError, match="unknown ring kind nokind"):
+        guard_ring(Cell("unknown"), AREA, "nokind", "b")

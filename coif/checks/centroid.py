@@ -48,6 +48,8 @@ def centroid(gates, net):
 
 def check(path, first, second):
     """(passed, message) for the devices whose drains are first and second."""
+    if first == second:
+        raise ValueError(f"net {first} twice: name the drains of two different devices")
     nets = Nets(read_top(path))
     gates = gates_by_terminal(nets)
     a = centroid(gates, first)
@@ -68,7 +70,7 @@ def main(argv=None):
     print(f"centroid check of {args.gds}: {args.first} against {args.second}")
     try:
         passed, message = check(args.gds, args.first, args.second)
-    except LayoutError as error:
+    except (LayoutError, ValueError) as error:
         print(f"FAIL {error}")
         return 1
     print(("PASS " if passed else "FAIL ") + message)

@@ -30,6 +30,7 @@ READ = ("tap", "nsdm", "psdm", "nwell", "licon", "li", "mcon", "met1",
 NOUNS = {
     "NMOS gate": "NMOS gates",
     "PMOS gate": "PMOS gates",
+    "MOS gate": "MOS gates",
     "resistor body": "resistor bodies",
 }
 NEEDS = {"NMOS gate": "p+", "PMOS gate": "n+", "resistor body": "p+"}
@@ -226,13 +227,19 @@ class Inspection:
                                          f"largest {layer} gap {self.nm(gap)} nm, "
                                          f"limit {MAX_GAP} nm")
 
-        # check the n-well under an n+ ring
+        # check the n-well under an n+ ring and its absence under a p+ ring
         if ring.kind == "n+":
             bare = ring.tap - self.shapes["nwell"]
             if not bare.is_empty():
                 area = bare.area() * self.dbu ** 2
                 ring.failures.append(f"{self.name(ring)} has no n-well under "
                                      f"{area:.3f} um2 of its tap")
+        if ring.kind == "p+":
+            covered = ring.tap & self.shapes["nwell"]
+            if not covered.is_empty():
+                area = covered.area() * self.dbu ** 2
+                ring.failures.append(f"{self.name(ring)} has n-well under {area:.3f} um2 "
+                                     f"of its tap, so it is no substrate ring")
         self.failures += ring.failures
 
     def describe(self, ring):
@@ -246,17 +253,48 @@ class Inspection:
         return f"{self.name(ring)}: closed, " + "; ".join(parts)
 
     # devices
+    def implant(self, diffusion):
+        """The kind of gate the implant over its diffusion makes, and None;
+        or None and the heading and wording of the fault."""
+        over = [name for name in ("nsdm", "psdm")
+                if not (diffusion & self.shapes[name]).is_empty()]
+        if not over:
+            return None, ("no implant", "under neither nsdm nor psdm")
+        if len(over) == 2:
+            return None, ("both implants", "under both nsdm and psdm")
+        if not (diffusion - self.shapes[over[0]]).is_empty():
+            return None, ("part implant", f"only partly under {over[0]}")
+        return ("NMOS gate" if over[0] == "nsdm" else "PMOS gate"), None
+
     def find_devices(self):
-        """MOS gates by their n-well, and resistor bodies."""
+        """MOS gates by the implant over their diffusion, each checked
+        against the n-well, and resistor bodies."""
         nwell = self.shapes["nwell"]
-        for polygon in (self.shapes["poly"] & self.shapes["diff"]).each():
+        diffusion = self.shapes["diff"]
+        faults = {}
+        for polygon in (self.shapes["poly"] & diffusion).each():
             gate = db.Region(polygon)
-            if (gate & nwell).is_empty():
-                self.devices.append(("NMOS gate", gate))
-            elif (gate - nwell).is_empty():
-                self.devices.append(("PMOS gate", gate))
-            else:
+            kind, fault = self.implant(diffusion.interacting(gate))
+            if fault:
+                kind = "MOS gate"
+                faults.setdefault((kind, *fault), []).append(gate)
+
+            # check the well against the implant
+            inside, outside = (gate - nwell).is_empty(), (gate & nwell).is_empty()
+            if not inside and not outside:
                 self.failures.append(f"MOS gate at {self.point(gate)} straddles the n-well edge")
+            elif kind == "NMOS gate" and inside:
+                faults.setdefault((kind, "wrong well", "in an n-well"), []).append(gate)
+            elif kind == "PMOS gate" and outside:
+                faults.setdefault((kind, "wrong well", "outside any n-well"), []).append(gate)
+            self.devices.append((kind, gate))
+
+        # report each fault once, with the place of its first gate
+        for (kind, heading, wording), gates in faults.items():
+            noun = kind if len(gates) == 1 else NOUNS[kind]
+            self.failures.append(f"{heading}: {len(gates)} {noun} {wording} "
+                                 f"(first at {self.point(gates[0])})")
+
         for polygon in self.shapes["poly_res"].each():
             self.devices.append(("resistor body", db.Region(polygon)))
 
@@ -277,6 +315,9 @@ class Inspection:
     def check_devices(self):
         unguarded = {}
         for kind, region in self.devices:
+            # skip gates of no single implant, which already fail
+            if kind not in NEEDS:
+                continue
             reason = self.guard(kind, region)
             if reason:
                 unguarded.setdefault((reason, kind), []).append(region)

@@ -1,6 +1,6 @@
 """Wiring shared by the primitives."""
 
-from ..devices import via1
+from ..devices import beside_room, strips_fit, via1
 from ..shapes import Rect, snap_down
 from ..tech import rule
 
@@ -34,3 +34,11 @@ def bar_to_strip(cell, bar, strip, x):
     x0 = snap_down(x - width // 2)
     low, high = sorted((bar.cy, strip.cy))
     cell.add("met2", Rect(x0, snap_down(low), x0 + width, snap_down(high)))
+
+
+def strip_plan(kind, w, l, order, beside):
+    """Room for mos_row and the beside plan for strips: None where the
+    strips fit over the row, else the given plan with room for it"""
+    if strips_fit(kind, w, l, len(order)):
+        return {}, None
+    return {side: beside_room(len(nets)) for side, nets in beside.items()}, beside

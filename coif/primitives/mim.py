@@ -2,7 +2,7 @@
 
 from ..cell import Cell
 from ..devices import cap_mim_m3_1
-from ..shapes import Rect, bounding, cut_array
+from ..shapes import Rect, bounding, cut_array, whole
 from ..tech import rule
 
 UNIT_SPACE = 1200
@@ -13,6 +13,8 @@ BOTTOM_GAP = 800
 def mim_array(name, w, l, columns, rows):
     """columns x rows units of w x l nm; ports top (met4) and bottom (met3
     plate, brought up to a met4 strip at the right)."""
+    w, l = whole(w, "w"), whole(l, "l")
+    columns, rows = whole(columns, "columns", least=1), whole(rows, "rows", least=1)
     cell = Cell(name)
     for column in range(columns):
         for row in range(rows):

@@ -2,8 +2,8 @@
 
 from ..cell import Cell
 from ..devices import Finger, mos_row, strips
-from ..shapes import snap_down
-from .common import bar_to_strip, bars_to_ring, strip_to_ring
+from ..shapes import snap_down, whole
+from .common import bar_to_strip, bars_to_ring, strip_plan, strip_to_ring
 from .rings import guard_ring
 
 
@@ -17,26 +17,35 @@ def interdigitate(ratio, groups=2):
     return block * groups
 
 
-def mirror(name, ratio, w, l, groups=2):
-    """NMOS 1:ratio mirror, ports ref (diode) out vss."""
+def mirror(name, ratio, w, l, groups=2, kind="nfet"):
+    """1:ratio mirror, ports ref (diode) out and the rail: vss for an NMOS
+    mirror in a substrate ring, vdd for a PMOS one in an n-well ring. A row
+    too narrow for its three strips gets them beside it, the rail and ref
+    above (ref outermost, where the diode's gate bar joins it) and out below."""
+    if kind not in ("nfet", "pfet"):
+        raise ValueError(f"unknown MOS kind {kind}")
+    ratio = whole(ratio, "ratio", least=1)
+    w, l, groups = whole(w, "w"), whole(l, "l"), whole(groups, "groups", least=1)
+    rail = "vss" if kind == "nfet" else "vdd"
     cell = Cell(name)
     order = interdigitate(ratio, groups)
-    fingers = [Finger("dummy", "vss", "s")]
+    fingers = [Finger("dummy", rail, "s")]
     fingers += [Finger(device, "ref", "n") for device in order for _ in range(2)]
-    fingers += [Finger("dummy", "vss", "s")]
-    diffs = ["vss", "vss"]
+    fingers += [Finger("dummy", rail, "s")]
+    diffs = [rail, rail]
     for device in order:
-        diffs += [device, "vss"]
-    diffs += ["vss"]
-    row = mos_row(cell, "nfet", w, l, fingers, diffs, "vss",
-                  sources={"ref": "vss", "out": "vss", "dummy": "vss"})
-    wires = strips(cell, row, ["ref", "out", "vss"])
-    ring = guard_ring(cell, row.extent, "p", "vss")
-    bars_to_ring(cell, row, ring, "vss")
-    strip_to_ring(cell, wires["vss"], ring)
+        diffs += [device, rail]
+    diffs += [rail]
+    room, beside = strip_plan(kind, w, l, ["ref", "out", rail], {"n": [rail, "ref"], "s": ["out"]})
+    row = mos_row(cell, kind, w, l, fingers, diffs, rail,
+                  sources={"ref": rail, "out": rail, "dummy": rail}, room=room)
+    wires = strips(cell, row, ["ref", "out", rail], beside=beside)
+    ring = guard_ring(cell, row.extent, "p" if kind == "nfet" else "n", rail)
+    bars_to_ring(cell, row, ring, rail)
+    strip_to_ring(cell, wires[rail], ring)
     bar = row.bars[("n", "ref")][0]
     bar_to_strip(cell, bar, wires["ref"], snap_down(bar.cx))
     cell.pin("ref", "inout", "met2", wires["ref"])
     cell.pin("out", "inout", "met2", wires["out"])
-    cell.pin("vss", "inout", "met1", ring.sides["bottom"])
+    cell.pin(rail, "inout", "met1", ring.sides["bottom"])
     return cell

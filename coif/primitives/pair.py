@@ -2,7 +2,8 @@
 
 from ..cell import Cell
 from ..devices import Finger, mos_row, strips
-from .common import bars_to_ring
+from ..shapes import whole
+from .common import bars_to_ring, strip_plan
 from .rings import guard_ring
 
 
@@ -16,8 +17,12 @@ def abba(nf):
 
 
 def pair(name, w, l, nf, kind="nfet"):
-    """Ports da db ga gb s vss. Gate a is contacted above the row, gate b below;
-    the dummies' gates go to the ring."""
+    """Ports da db ga gb s vss (vdd for pfet). Gate a is contacted above the
+    row, gate b below; the dummies' gates go to the ring. A row too narrow
+    for its three strips gets them beside it, da above and s and db below."""
+    if kind not in ("nfet", "pfet"):
+        raise ValueError(f"unknown MOS kind {kind}")
+    w, l, nf = whole(w, "w"), whole(l, "l"), whole(nf, "nf", least=1)
     body = "vss" if kind == "nfet" else "vdd"
     cell = Cell(name)
     order = abba(nf)
@@ -28,9 +33,10 @@ def pair(name, w, l, nf, kind="nfet"):
     for index in range(0, len(order), 2):
         diffs += ["d" + order[index], "s"]
     diffs += ["s"]
+    room, beside = strip_plan(kind, w, l, ["da", "s", "db"], {"n": ["da"], "s": ["s", "db"]})
     row = mos_row(cell, kind, w, l, fingers, diffs, body,
-                  sources={"a": "s", "b": "s", "dummy": "s"})
-    wires = strips(cell, row, ["da", "s", "db"])
+                  sources={"a": "s", "b": "s", "dummy": "s"}, room=room)
+    wires = strips(cell, row, ["da", "s", "db"], beside=beside)
     ring = guard_ring(cell, row.extent, "p" if kind == "nfet" else "n", body)
     bars_to_ring(cell, row, ring, body)
     cell.pin("da", "inout", "met2", wires["da"])

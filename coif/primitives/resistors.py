@@ -2,7 +2,7 @@
 
 from ..cell import Cell
 from ..devices import res_high_po, via1
-from ..shapes import Rect, bounding
+from ..shapes import Rect, bounding, spice_name, whole
 from ..tech import RES_NPC_ENCLOSURE, RES_PSDM_ENCLOSURE, rule
 from .rings import CLEARANCE, guard_ring
 
@@ -40,10 +40,24 @@ def tracks(links):
     return assignment
 
 
+def reach_head(cell, head, cy, side):
+    """Carry a head's met1 along the unit to a via that lies past it"""
+    half = (rule("via.1a") + 2 * rule("via.5a")) // 2
+    if side == "top" and cy - half < head.y0:
+        return cell.add("met1", Rect(head.x0, int(cy) - half, head.x1, head.y0 + 5))
+    if side == "bottom" and cy + half > head.y1:
+        return cell.add("met1", Rect(head.x0, head.y1 - 5, head.x1, int(cy) + half))
+    return head
+
+
 def resistor_array(name, w, l, order, body="vss"):
     """Units in a row in the given order (resistor names), a dummy unit at
     each end. Each resistor NAME runs in series from port NAMEp to NAMEn;
     the dummies and the substrate are on body."""
+    w, l = whole(w, "w"), whole(l, "l")
+    if not order or not all("a" <= letter <= "z" for letter in order):
+        raise ValueError(f"order {order!r}: give each unit's resistor as a lower-case letter")
+    spice_name(body, "body")
     cell = Cell(name)
     units = ["dummy"] + list(order) + ["dummy"]
     pitch = w + UNIT_SPACE
@@ -55,6 +69,8 @@ def resistor_array(name, w, l, order, body="vss"):
         for number, (side, first, second) in enumerate(links):
             node = f"{resistor}{number + 1}"
             nets[(side, first + 1)] = nets[(side, second + 1)] = node
+    if body in nets.values():
+        raise ValueError(f"body {body} is also the name of a resistor terminal")
 
     # units
     heads = []
@@ -71,6 +87,7 @@ def resistor_array(name, w, l, order, body="vss"):
     cell.add("npc", poly.grow(RES_NPC_ENCLOSURE))
 
     # links on met2 tracks over the heads
+    reached = {index: list(pair) for index, pair in enumerate(heads)}
     for side in ("top", "bottom"):
         links = [(link_side, first + 1, second + 1) for links, _, _ in plan.values()
                  for link_side, first, second in links if link_side == side]
@@ -83,8 +100,16 @@ def resistor_array(name, w, l, order, body="vss"):
             reach = rule("via.1a") // 2 + rule("met2.5")
             cell.add("met2", Rect(int(x0) - reach, int(cy) - TRACK // 2,
                                   int(x1) + reach, int(cy) + TRACK // 2))
-            for x in (x0, x1):
-                via1(cell, x, cy)
+            for unit in (link[1], link[2]):
+                via1(cell, heads[unit][0].cx, cy)
+                end = reach_head(cell, heads[unit][1 if side == "top" else 0], cy, side)
+                reached[unit].append(end)
+    for index, shapes in reached.items():
+        top = min(rect.y0 for rect in shapes if rect.y1 > heads[index][1].y0)
+        bottom = max(rect.y1 for rect in shapes if rect.y0 < heads[index][0].y1)
+        if top - bottom < rule("met1.2"):
+            raise ValueError(f"order {order}: the links need more tracks than fit beside "
+                             f"units of l = {l} nm; lengthen the units")
 
     # ring, with the dummies strapped to it
     ring = guard_ring(cell, poly.grow(rule("rpm.3")), "p", body, clearance=CLEARANCE + 200)

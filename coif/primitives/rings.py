@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from ..devices import tap
-from ..shapes import Rect, bounding
+from ..shapes import Rect, bounding, whole
 from ..tech import rule
 
 # one contact across the ring, with tap all round it by licon.7
@@ -11,6 +11,9 @@ RING_WIDTH = rule("licon.1") + 2 * rule("licon.7")
 # clearance from the guarded devices to the ring's inner edge, so that the
 # device implant and the ring implant each keep nsd.5a and stay apart
 CLEARANCE = 400
+# A diffusion may touch the guarded rectangle's edge, so the two implants
+# need nsd.5a each, and the diffusion keeps diff/tap.3 from the tap.
+MIN_CLEARANCE = max(2 * rule("nsd.5a"), rule("diff/tap.3"))
 
 
 @dataclass
@@ -36,10 +39,14 @@ def guard_ring(cell, guarded, kind, net, clearance=CLEARANCE):
     """A closed tap ring around the rectangle guarded, contacted all round.
 
     kind "p" is a p+ substrate ring, "n" an n+ ring in an n-well that also
-    covers everything inside it.
+    covers everything inside it. clearance is in nm, at least MIN_CLEARANCE.
     """
     if kind not in ("p", "n"):
         raise ValueError(f"unknown ring kind {kind}")
+    clearance = whole(clearance, "clearance")
+    if clearance < MIN_CLEARANCE:
+        raise ValueError(f"clearance {clearance} nm is under the least of {MIN_CLEARANCE} nm "
+                         f"that keeps the device and ring implants apart")
     inner = guarded.grow(clearance)
     sides = side_rects(inner, RING_WIDTH)
     outer = bounding(sides.values())

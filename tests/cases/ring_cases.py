@@ -4,7 +4,7 @@ import gdstk
 
 from coif.cell import Cell
 from coif.devices import Finger, mos_row
-from coif.primitives.rings import RING_WIDTH, guard_ring, side_rects
+from coif.primitives.rings import CLEARANCE, RING_WIDTH, guard_ring, side_rects
 from coif.shapes import Rect
 from coif.tech import DBU_UM, rule
 
@@ -54,14 +54,14 @@ def cut(cell, window, layers):
     cell.shapes = kept
 
 
-def guarded(name, device="nfet", ring="p", area=Rect(0, 0, 3000, 2000)):
+def guarded(name, device="nfet", ring="p", area=Rect(0, 0, 3000, 2000), clearance=CLEARANCE):
     """A device of two fingers in one ring, or with no device a ring around
     area. An n+ ring around an nfet stands in an n-well under the ring only,
     so that the nfet stays out of the well; a pfet in a p+ ring gets an
     n-well of its own."""
     cell = Cell(name)
     drawn = row(cell, device) if device else None
-    result = guard_ring(cell, drawn.extent if drawn else area, ring, "b")
+    result = guard_ring(cell, drawn.extent if drawn else area, ring, "b", clearance)
 
     # draw the wells the ring does not
     if device == "nfet" and ring == "n":
@@ -72,6 +72,42 @@ def guarded(name, device="nfet", ring="p", area=Rect(0, 0, 3000, 2000)):
     if device == "pfet" and ring == "p":
         cell.add("nwell", drawn.diff.grow(rule("diff/tap.8")))
     return cell, result
+
+
+def wrong_kind(name, device):
+    """A device of two fingers in the ring of the other kind, with the wells
+    that guard_ring draws: an nfet in an n+ ring stands in its n-well, a
+    pfet in a p+ ring stands in no n-well."""
+    cell = Cell(name)
+    drawn = row(cell, device)
+    guard_ring(cell, drawn.extent, "n" if device == "nfet" else "p", "b")
+    return cell
+
+
+def implants(name, nsdm=True, psdm=None):
+    """An nfet in a p+ ring with its own nsdm kept or removed, and psdm
+    added over the whole diffusion ("whole") or its left end ("end")."""
+    cell, _ = guarded(name)
+    diff = cell.layer("diff")[0]
+    device = diff.grow(rule("nsd.5a"))
+    if not nsdm:
+        cell.shapes = [(layer, rect) for layer, rect in cell.shapes
+                       if not (layer == "nsdm" and rect == device)]
+    if psdm == "whole":
+        cell.add("psdm", device)
+    elif psdm == "end":
+        cell.add("psdm", Rect(device.x0, device.y0, diff.x0 + rule("nsd.5a"), device.y1))
+    return cell
+
+
+def p_ring_in_well(name):
+    """An nfet in a p+ ring whose tap stands in an n-well drawn under the
+    ring only, so that the nfet stays out of the well."""
+    cell, ring = guarded(name)
+    margin = rule("diff/tap.10")
+    for rect in side_rects(ring.inner.grow(-margin), RING_WIDTH + 2 * margin).values():
+        cell.add("nwell", rect)
+    return cell
 
 
 def ring_gap(name, width, sides=("bottom",), device="nfet", area=Rect(0, 0, 3000, 2000)):

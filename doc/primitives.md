@@ -105,3 +105,97 @@ within 20 %. The dummy takes back the same channel charge (it is half as
 wide and fully on) and its two overlaps to hold, 2 x 0.49 fF, rise by the
 full swing, so the first-order residual is zero; the bench leaves 1 % to
 1.5 %.
+
+## MiM capacitor
+
+coif_mim1p is 2 x 2 units of cap_mim_m3_1, each 11.2 x 11.2 um, under one
+met4 top plate on one met3 bottom plate. The bench drives the top plate with
+an AC source of 1 V at 1 MHz and reads the current of the bottom plate,
+which is held at ground, so that C = |I| / (2 pi f V). A second copy has both
+plates on the source and reads each plate's capacitance to the substrate.
+The figures are flat from 1 kHz to 1 GHz.
+
+The figures below come from `signoff sim signoff/coif.toml mim`, run on
+2026-12-24 on the working tree of commit 614cbe3 with this bench added, on
+the netlist that Magic extracted with the default parasitics ("c"). The
+model-only line is the same bench on the schematic
+(`signoff sim signoff/coif.toml mim --schematic`, the same day).
+
+| Row | tt | ss_125c_1v62 | ff_m40c_1v98 | Limit |
+|---|---|---|---|---|
+| mim_cap, cap_error_pct (%) | +8.08 | +21.86 | -4.79 | -5 to 5 |
+
+| Figure | tt | ss_125c_1v62 | ff_m40c_1v98 |
+|---|---|---|---|
+| cap_pf, bench, extracted (pF) | 1.0808 | 1.2186 | 0.9521 |
+| cap_pf, bench, schematic (pF) | 1.0306 | 1.1684 | 0.9019 |
+| four units of the kit's model, hand (pF) | 1.0306 | 1.1684 | 0.9019 |
+| the same plus Magic's met4-over-met3 overlap, hand (pF) | 1.0774 | 1.2152 | 0.9487 |
+| bottom_parasitic_ff, bench (fF) | 12.21 | 12.21 | 12.21 |
+| met3 plate to substrate, hand (fF) | 11.33 | 11.33 | 11.33 |
+| top_parasitic_ff, bench (fF) | 2.56 | 2.56 | 2.56 |
+
+The kit's capacitor corners alone span 0.902 pF to 1.168 pF, a ratio of
+1.295, while a window of plus or minus 5 % spans a ratio of 1.105, so no size
+of the array could hold the row at both ss_125c_1v62 and ff_m40c_1v98. The
+row mim_cap therefore holds the drawing to the 1 pF asked for at tt only
+(`corners = ["tt"]`, with that reason in `signoff/coif.toml`). It still
+misses there, by +8.08 %, because the extraction counts 42.2 fF twice (next
+section). The row is listed in `signoff/pending` with a reason that starts
+with "tool:". In its place `tests/test_mim.py` simulates the schematic of
+coif_mim1p at the three corners against the hand figures of the table below
+(within 0.5 %) and holds the hand figure at tt, 1.0306 pF, to within 5 % of
+1 pF.
+
+### Capacitance between the plates
+
+The kit's model of sky130_fd_pr__cap_mim_m3_1
+(`sky130A/libs.tech/combined/continuous/models_capacitors.spice`) is one
+capacitor of ca (w + dw) (l + dw). It has no perimeter coefficient of its
+own, and dw plays that part (ca dw / 2 per um of edge). Each corner takes ca
+and dw from its capacitor corner, with corner_factor = 1 as signoff sets it:
+
+| Corner | Kit's cap corner (file under `sky130A/libs.tech/combined/continuous/`) | ca (fF/um2) | dw (um) | One unit (fF) | Four units (pF) |
+|---|---|---|---|---|---|
+| tt | `parameters_cap_nom.spice` | 2.000 | 0.150 | 257.6 | 1.0306 |
+| ss_125c_1v62 | `parameters_cap_high.spice` | 2.230 | 0.245 | 292.1 | 1.1684 |
+| ff_m40c_1v98 | `parameters_cap_low.spice` | 1.780 | 0.055 | 225.5 | 0.9019 |
+
+At tt one unit is 2.000 fF/um2 x 11.35 um x 11.35 um = 257.6 fF. The bench on
+the schematic gives the same figures. The kit also lists an area and a
+perimeter coefficient, camimc and cpmimc, in
+`sky130A/libs.tech/combined/rescap/res_*__cap_*__lin.spice` (2.00 fF/um2 and
+0.19 fF/um at typical, 2.231 and 0.35 at high, 1.778 and 0.03 at low). The
+model does not use them. With them, Ca x 4 x 125.44 um2 + Cp x 4 x 44.8 um
+gives 1.0376, 1.1822 and 0.8975 pF, within 1.2 % of the model.
+
+The extracted netlist adds 50.2 fF between the plates. The extraction section
+of Magic's technology file (`sky130A/libs.tech/magic/sky130A.tech`) places the
+MiM layer on a plane after metal5, so capm does not shield the met3 plate
+from met4. The metal4-to-metal3 overlap of 84.03 aF/um2 therefore applies
+over the whole 23.6 x 23.6 um top plate, 556.96 um2 x 84.03 aF/um2 =
+46.8 fF. Of this, 42.2 fF lies over the four capm units, whose capacitance
+the kit's model already holds, so the extracted figure counts it twice. The
+hand figures above add the 46.8 fF to the model and agree with the bench
+within 0.4 % at every corner. The remaining 3.4 fF is edge coupling (the top
+plate's edges over the met3 rim, and the top plate to the bottom plate's met4
+strip 0.735 um away), which the hand figure leaves out.
+
+### Bottom plate to substrate
+
+The bottom plate is one met3 rectangle, the capm array grown by capm.3 and
+joined to the via3 column at the right. In the built GDS it runs from
+-0.14 um to 24.69 um and from -0.14 um to 23.74 um, 24.83 x 23.88 um, so
+592.94 um2 with 97.42 um of edge. The nominal extraction style of
+`sky130A/libs.tech/magic/sky130A.tech` gives metal3 12.37 aF/um2 to the
+substrate and 40.99 aF/um of fringe, so 7.33 fF + 3.99 fF = 11.33 fF, against
+12.21 fF from the bench (7 % lower). The hand figure leaves out the fringe of
+the bottom plate's met4 strip, 47.7 um of edge at 36.68 aF/um, at most
+1.75 fF where nothing shields it, which covers the difference. The top
+plate's 2.56 fF is met4 fringe alone, because met3 lies under all of it.
+
+In the extracted netlist the substrate is a node of its own, tied to
+ground through 1 milliohm, so the bench reads it at ground. signoff extracts
+once, in the nominal style, so this figure is the same at every corner. The
+kit's high- and low-capacitance styles in the same file (metal3 16.3 and
+10.2 aF/um2, fringe 47.38 and 36.05 aF/um) would give 14.28 fF and 9.56 fF.
