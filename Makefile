@@ -55,6 +55,8 @@ full: views
 check-centroid: views
 	$(PYTHON) -m coif.checks.centroid $(BUILD)/coif/coif_pair.gds da db
 	$(PYTHON) -m coif.checks.centroid $(BUILD)/coif/coif_mirror.gds ref out
+	for cell in $(BUILD)/coif/coif_v_pair_*.gds; do $(PYTHON) -m coif.checks.centroid $$cell da db || exit 1; done
+	for cell in $(BUILD)/coif/coif_v_mirror_*.gds; do $(PYTHON) -m coif.checks.centroid $$cell ref out || exit 1; done
 
 check-rings: views
 	$(PYTHON) -m coif.checks.rings $(BUILD)/coif/*.gds

@@ -291,9 +291,10 @@ def strips(cell, row, order, x0=None, x1=None, beside=None):
                 cut = via1(cell, rect.cx, cy, horizontal=False)
                 pad = centered(cut.cx, cut.cy, rect.width, VIA_PAD)
                 if side == "n":
-                    cell.add("met1", Rect(rect.x0, rect.y0, rect.x1, pad.y1))
+                    reach = cell.add("met1", Rect(rect.x0, rect.y0, rect.x1, pad.y1))
                 else:
-                    cell.add("met1", Rect(rect.x0, pad.y0, rect.x1, rect.y1))
+                    reach = cell.add("met1", Rect(rect.x0, pad.y0, rect.x1, rect.y1))
+                row.extent = row.extent.union(reach)
     return result
 
 

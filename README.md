@@ -44,6 +44,25 @@ failed that is not listed there. CI (`.ci/run`) installs the Python packages,
 runs `make test` (which signs off `signoff/coif.toml` and
 `signoff/sh_tia.toml`) and prints `signoff/pending`.
 
+## Using coif in your own project
+
+coif is a Python package. From another folder, either install it from the
+repository's root with `pip install -e .` (pip fetches setuptools and wheel
+to build it), or put the repository's root on `PYTHONPATH`:
+
+```
+PYTHONPATH=/path/to/coif python3 my_cells.py
+```
+
+Every size is an integer in nm. An integral float (`2e3`) or a numpy
+integer is converted exactly, and any other value (`2000.5`, `"2000"`)
+raises `ValueError` with the argument's name. Counts (`nf`, `ratio`,
+`columns`) follow the same rule. Cell, pin and net names must be SPICE
+names (letters, digits and `_`), a cell takes each pin name once, and two
+different cells of one name cannot be written to one folder in one run. A
+size under a rule floor raises `ValueError` with the rule's name, and the
+floors live in `coif/tech.py` under those names.
+
 ## Drawing a cell
 
 A `Cell` holds rectangles on named layers, a device list and pins. All
@@ -81,6 +100,59 @@ contacted p+ or n+ tap of any size, which the guard rings are built from.
 Rule values live in `coif/tech.py` under the names that the kit's Magic
 technology and KLayout deck print (for example `poly.2` or `licon.11`).
 
+### Wiring helpers
+
+| Helper | What it draws |
+|---|---|
+| `devices.strips(cell, row, nets)` | met2 strips over the row, with via1 on each diffusion column of the strip's net; with `beside={"n": [...], "s": [...]}` the strips run beside the row in the room that `mos_row(..., room={"n": nm, "s": nm})` left, and each column reaches its strip on met1 |
+| `devices.strips_fit(kind, w, l, count)` | whether count strips fit over a row of width w |
+| `devices.via1(cell, x, y)` | a via1 with its met1 and met2 pads |
+| `primitives.common.bars_to_ring` | met1 from every gate bar of one net to the ring side it faces |
+| `primitives.common.strip_to_ring` | a met2 strip carried over both vertical ring sides, with a via on each |
+| `primitives.common.bar_to_strip` | a gate bar joined to a met2 strip by a via and a met2 run |
+
+Two gate bars of one side must keep poly.2, npc.2, li.3 and met1.2 apart,
+and `mos_row` refuses fingers whose bars would not (for example gate nets
+a, b, a on one side at L = 150 nm); give one net the other side or a longer
+L.
+
+### Narrow devices
+
+Every MOS primitive draws down to the kit's least W of 0.42 um. Where the
+terminal strips do not fit over the diffusion (two strips need W of at
+least 1.31 um, three 1.65 um), the primitive leaves room between the
+diffusion and the gate bars and runs the strips there:
+
+| Primitive | Narrowest W | Strips beside a narrow row |
+|---|---|---|
+| `mos_in_ring` | 0.42 um | d above, s below |
+| `pair` | 0.42 um | da above, s and db below |
+| `mirror` | 0.42 um | the rail and ref above (ref outermost), out below |
+| `switch` | 0.42 um | in above, hold below |
+| `resistor_array` | 0.35 um (the kit's narrowest res_high_po), l at least 0.51 um | links on met2 over the heads; a head reaches down its unit on met1 to a track that lies past it |
+
+`mirror(..., kind="pfet")` draws a PMOS mirror in an n-well ring, with ports
+ref, out and vdd.
+
+### Signing off a cell of your own
+
+Write the cell's views with `cell.write("build/mine")`, then give signoff a
+small configuration that includes the library's limits and names the cell:
+
+```toml
+include = "signoff/coif.limits.toml"
+name = "mine"
+
+[library]
+cells = ["my_nfet"]
+layout = "build/mine/{cell}.gds"
+schematic = "build/mine/{cell}.spice"
+```
+
+`signoff run mine.toml --only drc,lvs,pex` runs DRC (KLayout and Magic), LVS
+and extraction on it. The rows of the included limits need their benches,
+so leave them out with `--only` while the cell has none.
+
 ## Primitives
 
 | Primitive | Function | Structure |
@@ -109,6 +181,13 @@ that `signoff/coif.toml` signs off one by one.
 | coif_switch | in hold clk clkb vss | NMOS switch 2 x 2/0.15 with its 2/0.15 dummy |
 | coif_switch_nodummy | in hold clk vss | the same switch without the dummy |
 
+`coif.library` also writes 28 variants, named `coif_v_*` (see
+`variant_cells` in `coif/library.py`): the least legal and long-channel
+single devices, the PMOS forms, odd and large finger counts, narrow pairs,
+mirrors and switches, a six-resistor array (`abcdefabcdef`), and MiM arrays
+of 1 x 1 and 4 x 3 units and of one 1 x 1 um unit. `signoff/coif.toml`
+signs them off in DRC, LVS and extraction; no row reads them.
+
 ## Checks
 
 `signoff/coif.toml` runs DRC (KLayout and Magic), LVS (Magic and Netgen),
@@ -121,6 +200,7 @@ specification benches at three corners on the extracted netlists:
 | `benches/coif/mirror.sp` | `error_pct`: 1:4 ratio error at 10 uA, output held at the diode voltage | mirror_error, within 1 % |
 | `benches/coif/resistors.sp` | `ratio_error_pct`: rb / ra / 2 - 1, each driven by 1 V | resistor_ratio, within 0.2 % |
 | `benches/coif/switch.sp` | `residual_pct`: 100 times the magnitude of the pedestal with the dummy over that without it, 0.5 V sampled onto 1 pF, 100 ps clock edges | dummy_residual, at most 50 % |
+| `benches/coif/mim.sp` | `cap_error_pct`: capacitance of coif_mim1p between its plates against 1 pF, by AC at 1 MHz; it also prints each plate's capacitance to substrate | mim_cap (the project's own row), within 5 % at tt |
 
 The project's own centroid check reads a built GDS back, finds every gate
 area from the drawn poly and diffusion, names each gate by the labelled nets
