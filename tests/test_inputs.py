@@ -7,7 +7,6 @@ from coif.checks.layout import Nets, read_top
 from coif.primitives.mim import mim_array
 from coif.primitives.mos import mos_in_ring
 from coif.primitives.resistors import resistor_array
-from coif.shapes import Rect
 from tests.cases import input_cases as cases
 
 
@@ -109,10 +108,11 @@ def test_every_resistor_of_an_array_is_one_chain(tmp_path, order):
         assert found == {name + "p", name + "n"}
 
 
-def test_mim_array_pins_keep_their_layers():
+def test_one_unit_mim_array_is_drawn_with_both_pins():
     cell = mim_array("c", w=11200, l=11200, columns=1, rows=1)
     assert [pin.name for pin in cell.pins] == ["top", "bottom"]
-    assert isinstance(cell.pins[0].rect, Rect)
+    assert [pin.layer for pin in cell.pins] == ["met4", "met4"]
+    assert len(cell.devices) == 1
 
 
 def test_links_that_cannot_fit_beside_short_units_are_refused():

@@ -215,6 +215,14 @@ Where the schematic and size.py differ by more than 20 %:
   pedestal reaches the output through mismatch, which pedestal_offset
   measures.
 
+`make full` runs the long forms of two rows. THD from 256 held samples
+reads -94.3 dB, -91.3 dB and -91.6 dB at tt, ss_125c_1v62 and ff_m40c_1v98,
+and -96.5 dB, -82.5 dB and -88.9 dB at 1.5 V; each run took 15 to 17 minutes
+of one core. The pedestal on 200 mismatch samples at tt gives a mean of
+-0.16 mV and a sigma of 1.83 mV, so mean +/- 3 sigma spans -5.66 mV to
+5.34 mV. Both come from one run of the two `make full` commands at commit
+d76b832 on 2026-12-24, four cores at a time.
+
 Every transient bench steps at most 2 ns. At tt a step of 0.5 ns moved the
 settling time by 0.4 ns, the drift by 0.001 mV, the supply current by
 0.002 uA and a mismatch sample of the pedestal by 0.0003 mV, and took twice
