@@ -1,10 +1,9 @@
 """Cell: geometry, devices and pins, and the three views."""
 
+import numbers
 from pathlib import Path
 
 import gdstk
-
-import numbers
 
 from .shapes import Rect, bounding, spice_name
 from .tech import LAYERS, LABEL, PIN, DBU_UM

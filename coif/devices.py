@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass, field
 
+from .cell import Cell
 from .shapes import Rect, bounding, centered, cut_array, positions, snap_down, whole
 from .tech import (CAP_MIM, NFET, PFET, RES_CONTACT_SPACE, RES_HIGH_PO, RES_WIDTHS,
                    rule)
@@ -173,7 +174,8 @@ def mos_row(cell, kind, w, l, fingers, diffs, body, sources=None, x0=0, y0=0, ro
                 runs[side][-1][1].append(gate_x[index])
             else:
                 runs[side].append((finger.gate, [gate_x[index]]))
-        check_bar_spacing(side, [(net, xs[0], xs[-1] + l) for net, xs in runs[side]], bar_y0[side])
+        runs[side] = drawn_bars(side, [(net, xs[0], xs[-1] + l) for net, xs in runs[side]],
+                                bar_y0[side])
 
     diff = cell.add("diff", Rect(x0, y0, x1, y0 + w))
     implant = "nsdm" if kind == "nfet" else "psdm"
@@ -211,29 +213,30 @@ def mos_row(cell, kind, w, l, fingers, diffs, body, sources=None, x0=0, y0=0, ro
 
     bars = {}
     for side in ("n", "s"):
-        for net, xs in runs[side]:
-            bars.setdefault((side, net), []).append(gate_bar(cell, xs[0], xs[-1] + l, bar_y0[side]))
+        for net, drawing, metal in runs[side]:
+            cell.shapes += drawing.shapes
+            bars.setdefault((side, net), []).append(metal)
 
     row = Row(kind, w, l, diff, columns, gates, bars)
     row.extent = cell.bbox([layer for layer in ("diff", "poly", "li", "met1", "npc")])
     return row
 
 
-def check_bar_spacing(side, spans, y0):
-    """Refuse gate bars of one side that would come closer than their layers allow"""
-    from .cell import Cell
+def drawn_bars(side, spans, y0):
+    """Gate bars of one side, each drawn apart as (net, drawing, met1), refused
+    where two would come closer than their layers allow"""
     drawn = []
     for net, x0, x1 in spans:
-        scratch = Cell("scratch")
-        gate_bar(scratch, x0, x1, y0)
-        drawn.append((net, scratch))
-    for (first, left), (second, right) in zip(drawn, drawn[1:]):
+        drawing = Cell("bar")
+        drawn.append((net, drawing, gate_bar(drawing, x0, x1, y0)))
+    for (first, left, _), (second, right, _) in zip(drawn, drawn[1:]):
         for layer, name in BAR_SPACINGS:
             gap = bounding(right.layer(layer)).x0 - bounding(left.layer(layer)).x1
             if gap < rule(name):
                 raise ValueError(f"fingers: the gate bars of {first} and {second} on side {side} "
                                  f"would be {gap} nm apart on {layer}, under {name} "
                                  f"({rule(name)} nm); lengthen L or move one bar to the other side")
+    return drawn
 
 
 def strip_span(row):
@@ -245,7 +248,6 @@ def strip_span(row):
 
 def strips_fit(kind, w, l, count):
     """Whether count strips fit over a row of width w"""
-    from .cell import Cell
     row = mos_row(Cell("scratch"), kind, w, l, [Finger("m", "g", "n")], ["a", "b"], "body")
     bottom, top = strip_span(row)
     return (count - 1) * STRIP_PITCH <= top - bottom

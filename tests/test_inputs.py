@@ -50,7 +50,7 @@ def test_empty_counts_and_lists_are_refused(argument):
 
 
 def test_a_source_net_not_in_the_row_is_refused():
-    with pytest.raises(ValueError, match="x"):
+    with pytest.raises(ValueError, match="sources: x is not a diffusion net of device m"):
         cases.source_not_in_row()
 
 

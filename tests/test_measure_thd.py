@@ -113,7 +113,7 @@ def test_a_record_with_no_tone_fails(tmp_path):
 def test_no_record_named_and_no_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(record.RecordError):
-        sinefit.record_path(["thd.py"])
+        record.record_path(["thd.py"])
 
 
 def test_methods_that_disagree_fail():

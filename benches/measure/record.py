@@ -1,6 +1,7 @@
 """Held-sample record of the thd bench"""
 
 import math
+import os
 import re
 from pathlib import Path
 
@@ -49,6 +50,16 @@ def read_record(path):
     if len(values) != count:
         raise RecordError(f"{path}: {len(values)} samples where the record says {count}")
     return np.array(values)
+
+
+def record_path(argv):
+    """The record named on the command line, or held.txt in the run folder"""
+    if len(argv) > 1:
+        return Path(argv[1])
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RecordError("no record named and SIGNOFF_DIR is not set")
+    return Path(folder) / "held.txt"
 
 
 def fundamental_bin(count):

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from record import (FIN_OVER_FS, HARMONICS, RecordError, harmonic_bins,  # noqa: E402
-                    read_record, thd_db)
+                    read_record, record_path, thd_db)
 
 
 def fit(samples):
@@ -37,17 +37,6 @@ def thd_fit_db(samples):
     amplitudes = fit(samples)
     fundamental = amplitudes.pop(1)
     return thd_db(fundamental, amplitudes)
-
-
-def record_path(argv):
-    """The record named on the command line, or held.txt in the run folder"""
-    if len(argv) > 1:
-        return Path(argv[1])
-    import os
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise RecordError("no record named and SIGNOFF_DIR is not set")
-    return Path(folder) / "held.txt"
 
 
 def main(argv):

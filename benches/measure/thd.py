@@ -8,8 +8,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from record import (RecordError, fundamental_bin, harmonic_bins, largest,  # noqa: E402
-                    read_record, thd_db)
-from sinefit import record_path, thd_fit_db  # noqa: E402
+                    read_record, record_path, thd_db)
+from sinefit import thd_fit_db  # noqa: E402
 
 AGREEMENT_DB = 0.5
 

@@ -1,7 +1,7 @@
 """Unit-resistor array: identical res_high_po units in series by metal."""
 
 from ..cell import Cell
-from ..devices import res_high_po, via1
+from ..devices import VIA_PAD, res_high_po, via1
 from ..shapes import Rect, bounding, spice_name, whole
 from ..tech import RES_NPC_ENCLOSURE, RES_PSDM_ENCLOSURE, rule
 from .rings import CLEARANCE, guard_ring
@@ -42,7 +42,7 @@ def tracks(links):
 
 def reach_head(cell, head, cy, side):
     """Carry a head's met1 along the unit to a via that lies past it"""
-    half = (rule("via.1a") + 2 * rule("via.5a")) // 2
+    half = VIA_PAD // 2
     if side == "top" and cy - half < head.y0:
         return cell.add("met1", Rect(head.x0, int(cy) - half, head.x1, head.y0 + 5))
     if side == "bottom" and cy + half > head.y1:
