@@ -126,7 +126,8 @@ def mos_row(cell, kind, w, l, fingers, diffs, body, sources=None, x0=0, y0=0, ro
     """Draw a row of fingers sharing diffusion and add one device per finger.
 
     fingers: Finger for each gate, left to right; diffs: the n + 1 diffusion
-    nets; sources: the source net of each device, which fixes d and s;
+    nets, where a pair (left, right) between two fingers cuts the diffusion
+    there; sources: the source net of each device, which fixes d and s;
     room: extra space {"n": nm, "s": nm} between the diffusion and the gate
     bars, for terminal strips beside a row too narrow to carry them.
     """
@@ -146,10 +147,18 @@ def mos_row(cell, kind, w, l, fingers, diffs, body, sources=None, x0=0, y0=0, ro
     for finger in fingers:
         if finger.side not in ("n", "s", "both"):
             raise ValueError(f"unknown gate side {finger.side}")
+    breaks = set()
+    for index, net in enumerate(diffs):
+        if isinstance(net, tuple):
+            if not 0 < index < len(fingers) or len(net) != 2:
+                raise ValueError(f"diffs: a cut ({net}) goes between two fingers as (left, right)")
+            breaks.add(index)
+    lefts = [net[1] if isinstance(net, tuple) else net for net in diffs[:-1]]
+    rights = [net[0] if isinstance(net, tuple) else net for net in diffs[1:]]
     sources = sources or {}
     for device, net in sources.items():
-        sides = {diffs[index + step] for index, finger in enumerate(fingers)
-                 if finger.device == device for step in (0, 1)}
+        sides = {nets[index] for index, finger in enumerate(fingers)
+                 if finger.device == device for nets in (lefts, rights)}
         if not sides:
             raise ValueError(f"sources: no finger of device {device} in the row")
         if net not in sides:
@@ -158,12 +167,14 @@ def mos_row(cell, kind, w, l, fingers, diffs, body, sources=None, x0=0, y0=0, ro
     room = {"n": 0, "s": 0, **(room or {})}
     model = NFET if kind == "nfet" else PFET
     count = len(fingers)
-    pitch = l + INNER_SD
-    x1 = x0 + 2 * END_SD + count * l + (count - 1) * INNER_SD
     bar_y0 = {"n": y0 + w + BAR_GAP + room["n"], "s": y0 - BAR_GAP - BAR_HEIGHT - room["s"]}
 
-    # gate bars, one for each run of one gate net on one side
-    gate_x = [x0 + END_SD + index * pitch for index in range(count)]
+    # gate positions, with the diffusion spacing and two ends at each cut
+    gate_x = [x0 + END_SD]
+    for index in range(1, count):
+        step = 2 * END_SD + rule("diff/tap.3") if index in breaks else INNER_SD
+        gate_x.append(gate_x[-1] + l + step)
+    x1 = gate_x[-1] + l + END_SD
     runs = {}
     for side in ("n", "s"):
         runs[side] = []
@@ -177,7 +188,11 @@ def mos_row(cell, kind, w, l, fingers, diffs, body, sources=None, x0=0, y0=0, ro
         runs[side] = drawn_bars(side, [(net, xs[0], xs[-1] + l) for net, xs in runs[side]],
                                 bar_y0[side])
 
-    diff = cell.add("diff", Rect(x0, y0, x1, y0 + w))
+    edges = [x0] + [edge for index in sorted(breaks)
+                    for edge in (gate_x[index - 1] + l + END_SD, gate_x[index] - END_SD)] + [x1]
+    islands = [cell.add("diff", Rect(left, y0, right, y0 + w))
+               for left, right in zip(edges[::2], edges[1::2])]
+    diff = bounding(islands)
     implant = "nsdm" if kind == "nfet" else "psdm"
     cell.add(implant, diff.grow(rule("nsd.5a")))
 
@@ -194,8 +209,12 @@ def mos_row(cell, kind, w, l, fingers, diffs, body, sources=None, x0=0, y0=0, ro
     columns = []
     cy0, cy1 = y0 + rule("licon.5c"), y0 + w - rule("licon.5c")
     for index, net in enumerate(diffs):
-        if index == 0:
-            cx = x0 + END_SD - rule("licon.11") - HALF_CUT
+        if index < count:
+            cx = gates[index][1].x0 - rule("licon.11") - HALF_CUT
+            if index in breaks:
+                columns.append((net[0], contact_column(
+                    cell, gates[index - 1][1].x1 + rule("licon.11") + HALF_CUT, cy0, cy1)))
+                net = net[1]
         else:
             cx = gates[index - 1][1].x1 + rule("licon.11") + HALF_CUT
         columns.append((net, contact_column(cell, cx, cy0, cy1)))
@@ -203,7 +222,7 @@ def mos_row(cell, kind, w, l, fingers, diffs, body, sources=None, x0=0, y0=0, ro
     # devices, one for each finger
     counts = {}
     for index, (finger, _) in enumerate(gates):
-        left, right = diffs[index], diffs[index + 1]
+        left, right = lefts[index], rights[index]
         source = sources.get(finger.device, left)
         drain, source = (right, left) if source == left else (left, right)
         number = counts.get(finger.device, 0)

@@ -1,0 +1,123 @@
+"""A row of MOS fingers of several devices in one ring, for block layout."""
+
+from dataclasses import dataclass
+
+from ..cell import Cell
+from ..devices import Finger, mos_row, strips, via1
+from ..shapes import Rect, bounding, snap_down, whole
+from .common import bars_to_ring, strip_plan, strip_to_ring
+from .rings import guard_ring
+
+GATE_LINE = 300
+
+
+@dataclass
+class Terminal:
+    """A piece of metal that a block's router may join to its net's trunk.
+    A terminal that stretches may be extended along its own layer and y;
+    y is where a via may land (default: its centre)."""
+    net: str
+    layer: str
+    rect: Rect
+    stretch: bool = False
+    y: int = None
+
+    def moved(self, dx, dy, net):
+        y = None if self.y is None else self.y + dy
+        return Terminal(net, self.layer, self.rect.moved(dx, dy), self.stretch, y)
+
+
+@dataclass
+class Unit:
+    """One finger: its device, the nets on its left and right diffusion and
+    its gate, and the side of its gate bar."""
+    device: str
+    left: str
+    gate: str
+    right: str
+    side: str = "n"
+
+
+def device_row(name, kind, w, l, units, body, sources, dummies=True):
+    """Fingers left to right, sharing diffusion where neighbours meet on one
+    net and cut where they do not, with a shorted dummy at each end, inside a
+    guard ring on body. sources gives each device's source net. Every net
+    ends in terminals: a met2 strip for each diffusion net, the gate bars or
+    a met2 line over them for each gate net, the ring sides for body."""
+    w, l = whole(w, "w"), whole(l, "l")
+    if not units:
+        raise ValueError("units: a row needs at least one finger")
+    cell = Cell(name)
+    fingers = []
+    diffs = []
+    if dummies:
+        first, last = units[0], units[-1]
+        end_side = {"n": "s", "s": "n", "both": "s"}
+        fingers.append(Finger("dummy", body, end_side[first.side]))
+        diffs += [first.left, first.left]
+    else:
+        diffs.append(units[0].left)
+    for index, unit in enumerate(units):
+        if index:
+            previous = units[index - 1].right
+            diffs.append(previous if previous == unit.left else (previous, unit.left))
+        fingers.append(Finger(unit.device, unit.gate, unit.side))
+    diffs.append(units[-1].right)
+    if dummies:
+        fingers.append(Finger("dummy", body, end_side[last.side]))
+        diffs.append(last.right)
+        sources = {**sources, "dummy": first.left}
+        if last.right != first.left:
+            # each dummy has both sides on one net, so name them apart
+            fingers[0] = Finger("dummy_l", body, fingers[0].side)
+            fingers[-1] = Finger("dummy_r", body, fingers[-1].side)
+            sources.pop("dummy")
+            sources.update(dummy_l=first.left, dummy_r=last.right)
+
+    nets = list(dict.fromkeys(net for entry in diffs
+                              for net in (entry if isinstance(entry, tuple) else (entry,))))
+    half = (len(nets) + 1) // 2
+    room, beside = strip_plan(kind, w, l, nets, {"n": nets[:half], "s": nets[half:]})
+    row = mos_row(cell, kind, w, l, fingers, diffs, body, sources=sources, room=room)
+    wires = strips(cell, row, nets, beside=beside)
+    ring = guard_ring(cell, row.extent, "p" if kind == "nfet" else "n", body)
+
+    terminals = []
+    for net, strip in wires.items():
+        if net == body:
+            strip_to_ring(cell, strip, ring)
+        else:
+            terminals.append(Terminal(net, "met2", strip, stretch=True))
+    bars_to_ring(cell, row, ring, body)
+    routed = {side: [net for (bar_side, net) in row.bars if bar_side == side and net != body]
+              for side in ("n", "s")}
+    for side, gate_nets in routed.items():
+        for net in gate_nets:
+            bars = row.bars[(side, net)]
+            if len(gate_nets) == 1:
+                terminals.append(Terminal(net, "met2", gate_line(cell, bars), stretch=True))
+            elif len(bars) == 1:
+                terminals.append(Terminal(net, "met1", bars[0]))
+            else:
+                raise ValueError(f"{name}: gate {net} has {len(bars)} bars on side {side} "
+                                 f"beside other gate nets; give it a side of its own")
+    for side in ("bottom", "top"):
+        terminals.append(Terminal(body, "met1", ring.sides[side]))
+
+    for net, strip in wires.items():
+        if net != body:
+            cell.pin(net, "inout", "met2", strip)
+    cell.pin(body, "inout", "met1", ring.sides["bottom"])
+    cell.terminals = terminals
+    cell.ring = ring
+    return cell
+
+
+def gate_line(cell, bars):
+    """A met2 line over the gate bars of one net, joined to each by via1"""
+    cy = int(bars[0].cy)
+    for bar in bars:
+        via1(cell, snap_down(bar.cx), cy)
+    span = bounding(bars)
+    return cell.add("met2", Rect(span.x0, snap_down(cy - GATE_LINE // 2),
+                                 span.x1, snap_down(cy - GATE_LINE // 2) + GATE_LINE))
