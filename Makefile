@@ -7,7 +7,7 @@ SOURCES := $(shell find coif -name '*.py')
 SH_TIA := blocks/sh_tia
 TOOLS := ngspice magic netgen klayout signoff
 
-.PHONY: all views deps tools test check-centroid check-rings sizes op benches full clean
+.PHONY: all views deps tools test check-centroid check-rings sizes op benches full pictures clean
 
 all: views
 
@@ -22,7 +22,7 @@ tools:
 	  if [ -n "$$missing" ]; then echo "missing on PATH:$$missing"; exit 1; fi
 	@[ -n "$$PDK_ROOT" ] && [ -d "$$PDK_ROOT/sky130A" ] || { echo "missing: PDK_ROOT with sky130A"; exit 1; }
 
-views: deps $(BUILD)/coif/.built $(BUILD)/sh_tia/.built
+views: deps $(BUILD)/coif/.built $(BUILD)/sh_tia/.built $(BUILD)/sh_tia/layout/.built
 
 $(BUILD)/coif/.built: $(SOURCES)
 	$(PYTHON) -m coif.library $(BUILD)/coif
@@ -31,6 +31,11 @@ $(BUILD)/coif/.built: $(SOURCES)
 # sh_tia schematic netlists from the committed sizes
 $(BUILD)/sh_tia/.built: $(SH_TIA)/netlist.py $(SH_TIA)/sizes.json
 	$(PYTHON) $(SH_TIA)/netlist.py $(SH_TIA)/sizes.json $(BUILD)/sh_tia
+	@touch $@
+
+# sh_tia sub-cell layouts, and the matched rows alone with their nets labelled
+$(BUILD)/sh_tia/layout/.built: $(SH_TIA)/layout.py $(SH_TIA)/netlist.py $(SH_TIA)/sizes.json $(SOURCES)
+	$(PYTHON) $(SH_TIA)/layout.py $(BUILD)/sh_tia/layout
 	@touch $@
 
 # sweep the kit and size sh_tia again, then write the committed sizes and netlists
@@ -52,14 +57,29 @@ full: views
 	signoff sim signoff/sh_tia.toml thd --at periods=256 --out $(BUILD)/signoff/full_thd
 	signoff sim signoff/sh_tia.toml pedestal --samples 200 --out $(BUILD)/signoff/full_pedestal
 
+# draw a picture of each sh_tia layout
+pictures: views
+	$(PYTHON) $(SH_TIA)/picture.py $(BUILD)/sh_tia/layout/sh_tia_amp.gds \
+	  $(BUILD)/sh_tia/layout/sh_tia_cmfb.gds $(BUILD)/sh_tia/layout/sh_tia_rnet.gds \
+	  $(BUILD)/sh_tia/pictures
+
+# Cc of each amplifier half in the extracted netlist, at nominal passives
+.PHONY: cc
+cc:
+	$(PYTHON) $(SH_TIA)/cc_report.py $(BUILD)/signoff/sh_tia/netlists/sh_tia_amp.spice nom
+
 check-centroid: views
 	$(PYTHON) -m coif.checks.centroid $(BUILD)/coif/coif_pair.gds da db
 	$(PYTHON) -m coif.checks.centroid $(BUILD)/coif/coif_mirror.gds ref out
 	for cell in $(BUILD)/coif/coif_v_pair_*.gds; do $(PYTHON) -m coif.checks.centroid $$cell da db || exit 1; done
 	for cell in $(BUILD)/coif/coif_v_mirror_*.gds; do $(PYTHON) -m coif.checks.centroid $$cell ref out || exit 1; done
+	@failed=0; while read gds first second; do \
+	  $(PYTHON) -m coif.checks.centroid $(BUILD)/sh_tia/layout/matched/$$gds $$first $$second || failed=$$((failed + 1)); \
+	done < $(BUILD)/sh_tia/layout/matched/checks.txt; \
+	echo "sh_tia matched groups: $$failed off their common centroid"; [ $$failed -eq 0 ]
 
 check-rings: views
-	$(PYTHON) -m coif.checks.rings $(BUILD)/coif/*.gds
+	$(PYTHON) -m coif.checks.rings $(BUILD)/coif/*.gds $(BUILD)/sh_tia/layout/sh_tia_*.gds
 
 test: views tools
 	@$(PYTHON) -c "import pytest" 2>/dev/null || \

@@ -6,7 +6,7 @@ from .tech import rule
 
 METALS = ["met1", "met2", "met3", "met4"]
 # the cut above each metal, its size, and the pads it needs below and above
-# (long side, short side), the long side along the run
+# (x, y), drawn long in x
 VIAS = {
     "met2": ("via2", rule("via2.1a"),
              (rule("via2.1a") + 2 * rule("via2.5"), rule("via2.1a") + 2 * rule("via2.4")),
@@ -16,6 +16,9 @@ VIAS = {
              (rule("via3.1") + 2 * rule("met4.3"), rule("via3.1") + 2 * rule("met4.3"))),
 }
 WIDTH = {"met1": 260, "met2": 300, "met3": 300, "met4": 300}
+# a met3 pad passed through on the way to met4 is alone on its layer, so it
+# takes met3.6's area (0.24 um2)
+THROUGH_PAD = 500
 
 
 class RouteError(ValueError):
@@ -53,7 +56,11 @@ class Placed:
 
 def via_stack(cell, cx, cy, low, high):
     """Cuts and pads from metal low up to metal high at one point; returns
-    the pad drawn on each metal."""
+    the pad drawn on each metal. The pad on high is small: a run on high
+    must join it."""
+    for metal in (low, high):
+        if metal not in METALS:
+            raise RouteError(f"{metal} is not a routing metal")
     first, last = METALS.index(low), METALS.index(high)
     if first >= last:
         raise RouteError(f"a via stack goes up, not from {low} to {high}")
@@ -65,6 +72,8 @@ def via_stack(cell, cx, cy, low, high):
             continue
         layer, size, below, above = VIAS[metal]
         cut = cell.add(layer, centered(cx, cy, size, size))
+        if metal == "met3" and low != "met3":
+            below = (THROUGH_PAD, THROUGH_PAD)
         pads[metal] = cell.add(metal, centered(cut.cx, cut.cy, *below))
         upper = METALS[METALS.index(metal) + 1]
         pads[upper] = cell.add(upper, centered(cut.cx, cut.cy, *above))
@@ -92,9 +101,13 @@ def connect(cell, first, second, layer, width=None):
     """Join two pins, each (Placed, pin name), by one straight run on layer,
     with a via stack at each end from the pin's metal. The run lies on the
     pins' common centre line in x or y."""
+    if layer not in METALS:
+        raise RouteError(f"{layer} is not a routing metal")
     ends = []
     for placed, name in (first, second):
         pin_layer, rect = placed.pin(name)
+        if pin_layer not in METALS:
+            raise RouteError(f"pin {name} is on {pin_layer}, which no via stack here reaches")
         ends.append((pin_layer, rect))
     (layer_a, a), (layer_b, b) = ends
     if max(a.x0, b.x0) < min(a.x1, b.x1):

@@ -6,7 +6,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
+import gdstk                                                  # noqa: E402
+
 from coif.cell import Cell                                   # noqa: E402
+from coif.tech import DBU_UM, LABEL                           # noqa: E402
+from coif.primitives.mim import mim_array                     # noqa: E402
 from coif.primitives.resistors import resistor_array          # noqa: E402
 from coif.primitives.row import Terminal, Unit, device_row    # noqa: E402
 from coif.route import Placed, RouteError, run, via_stack     # noqa: E402
@@ -18,11 +22,19 @@ HERE = Path(__file__).resolve().parent
 ROW_GAP = 2000
 TRACK_SPACE = 300
 TRACK_STEP = 100
+HELD = {"gp", "gn", "cp", "cn"}
+CLOCKS = {"trk", "trkb", "dl1", "ck1", "ck1b", "ck2", "ck2b"}
+APART = 3000
+# half the pad that a trunk's via puts on a terminal of each metal
+MARGIN = {"met1": 160, "met2": 185, "met3": 170, "met4": 165}
 POWER_WIDTH = 1500
 # as wide as a via2 pad, so that pads on one trunk leave no notch
 TRUNK_WIDTH = 340
 TAB = 900
 TAB_STEP = 500
+CAP_TAB = 2800
+# other met3 keeps capm.11 (1.34 um) from a MiM and capm.2b (1.2 um) from its plate
+CAP_SPACE = 1400
 
 
 def nm(um):
@@ -58,7 +70,7 @@ def resistors(name, size, order, ends, body="vss"):
     middle = cell.bbox(["poly"]).cy
     for pin in sorted(cell.pins, key=lambda pin: pin.rect.cx):
         if pin.name == body:
-            terminals.append(Terminal(body, "met1", pin.rect))
+            terminals.append(Terminal(body, "met1", pin.rect, stretch=True))
             continue
         # tabs of one side reach to different depths, so their met2 runs to
         # the trunks pass each other
@@ -72,11 +84,32 @@ def resistors(name, size, order, ends, body="vss"):
         tab = Rect(x0, edge - reach if top else edge, x0 + width, edge if top else edge + reach)
         cell.add("met1", tab)
         y = tab.y0 + 200 if top else tab.y1 - 200
-        terminals.append(Terminal(pin.name, "met1", tab, stretch=True, y=y))
+        terminals.append(Terminal(pin.name, "met1", tab, stretch=True, y=y, tab=True))
     cell.terminals = terminals
     cell.nets = {f"{letter}{end}": net for letter, pair in ends.items()
                  for end, net in zip("pn", pair)}
     cell.nets[body] = body
+    return cell
+
+
+def capacitor(name, size):
+    """Cc of one half: top plate (the gate side) on met4 with a tab past the
+    met3 bottom plate where a via3 can land, bottom plate (the output) met3"""
+    w, l = nm(size["w"]), nm(size["l"])
+    side = int(round(size["count"] ** 0.5))
+    if side * side != size["count"]:
+        raise ValueError(f"Cc takes a square number of units, not {size['count']}")
+    cell = mim_array(name, w, l, side, side)
+    capm = cell.bbox(["capm"])
+    plate = cell.bbox(["met3"])
+    tab = Rect(capm.x0, plate.y0 - CAP_TAB, capm.x0 + 1000, capm.y0 + 1000)
+    cell.add("met4", tab)
+    column = cell.bbox(["via3"])
+    bottom = Rect(plate.x1 - 380, plate.y0, plate.x1, plate.y1)
+    cell.terminals = [Terminal("top", "met4", tab, y=tab.y0 + 200),
+                      Terminal("bottom", "met3", bottom, y=bottom.y0 + 200)]
+    cell.nets = {}
+    cell.blockage = plate
     return cell
 
 
@@ -116,16 +149,22 @@ def half_width(width):
 def spans(terminals, width):
     """x interval where a trunk can meet every terminal that does not stretch"""
     low, high = -10**9, 10**9
-    pad = 185
     for terminal in terminals:
         if not terminal.stretch:
-            low = max(low, terminal.rect.x0 + pad)
-            high = min(high, terminal.rect.x1 - pad)
+            low = max(low, terminal.rect.x0 + MARGIN[terminal.layer])
+            high = min(high, terminal.rect.x1 - MARGIN[terminal.layer])
     return low, high
 
 
 def via_y(terminal):
     return terminal.y if terminal.y is not None else snap_down(terminal.rect.cy)
+
+
+def clearance(net, other):
+    """Trunk spacing: the held gate and plate nets keep well away from clocks"""
+    if {net, other} & HELD and {net, other} & CLOCKS:
+        return APART
+    return TRACK_SPACE
 
 
 def tracks(nets, widths, blockages, x_range):
@@ -157,7 +196,8 @@ def tracks(nets, widths, blockages, x_range):
         for x in candidates:
             reach = half_width(width)
             if all(other_net == net or y1 < oy0 or y0 > oy1 or
-                   x + reach + TRACK_SPACE <= ox0 or x - reach - TRACK_SPACE >= ox1
+                   x + reach + clearance(net, other_net) <= ox0 or
+                   x - reach - clearance(net, other_net) >= ox1
                    for ox0, ox1, oy0, oy1, other_net in taken):
                 break
         else:
@@ -174,7 +214,7 @@ def trunk(cell, x, terminals, width):
     for terminal in terminals:
         y = via_y(terminal)
         rect = terminal.rect
-        if terminal.layer == "met1" and terminal.stretch:
+        if terminal.tab:
             # a tab: up to met2 on it, then along its y to the trunk
             cx = snap_down(rect.cx)
             via_stack(cell, cx, y, "met1", "met2")
@@ -182,7 +222,8 @@ def trunk(cell, x, terminals, width):
             via_stack(cell, x, y, "met2", "met3")
             ys.append(y)
             continue
-        if not rect.x0 + 185 <= x <= rect.x1 - 185:
+        margin = MARGIN[terminal.layer]
+        if not rect.x0 + margin <= x <= rect.x1 - margin:
             if not terminal.stretch:
                 raise RouteError(f"net {terminal.net}: trunk at {x} misses a fixed terminal")
             cell.add(terminal.layer, Rect(min(rect.x0, x - 185), rect.y0,
@@ -233,13 +274,318 @@ def cmfb(sizes):
     pair = (units("mc1", "vcntl", "vs", "tc", 1) + units("mc2", "tc", "vcmref", "cm", 1, "s") +
             units("mc2", "cm", "vcmref", "tc", 1, "s") + units("mc1", "tc", "vs", "vcntl", 1))
     pair = row("cmfb_pair", "pfet", devices["mc_in"], pair, "tc", {"mc1": "tc", "mc2": "tc"})
-    load = row("cmfb_load", "nfet", devices["mc_load"],
-               units("mc3", "cm", "cm", "vss", 1) + units("mc4", "vss", "cm", "vcntl", 1),
+    load = row("cmfb_load", "nfet", halved(devices["mc_load"]),
+               split_pair(("mc3", "cm", "cm", "vss"), ("mc4", "vcntl", "cm", "vss")),
                "vss", {"mc3": "vss", "mc4": "vss"})
     placed, _ = stack(cell, [(tail, "xt", {}), (pair, "xp", {}), (load, "xl", {})])
     trunks = route(cell, placed, widths={"vdd": POWER_WIDTH, "vss": POWER_WIDTH})
     label(cell, "sh_tia_cmfb", trunks)
+    cell.matched = [("cmfb_pair", [placed[1]], "vcntl", "cm"),
+                    ("cmfb_load", [placed[2]], "cm", "vcntl")]
     return cell
+
+
+def halved(size):
+    """A one-finger device drawn as two fingers of half its width, which
+    LVS takes for the same device"""
+    if size["nf"] != 1:
+        raise ValueError(f"only a one-finger device is split, not nf = {size['nf']}")
+    return {**size, "w": size["w"] / 2}
+
+
+def split_pair(first, second, side="n"):
+    """Two one-finger devices, (name, drain, gate, source) each, split in
+    halves and drawn ABBA: a half of first at each end"""
+    (a, drain_a, gate_a, source_a), (b, drain_b, gate_b, source_b) = first, second
+    return [Unit(a, drain_a, gate_a, source_a, side), Unit(b, source_b, gate_b, drain_b, side),
+            Unit(b, drain_b, gate_b, source_b, side), Unit(a, source_a, gate_a, drain_a, side)]
+
+
+def pairs(count, first="p"):
+    """Common-centroid order of two halves' groups: p n n p p n n p ..."""
+    second = "n" if first == "p" else "p"
+    return [(first, second) if index % 2 == 0 else (second, first)
+            for index in range(count)]
+
+
+def groups(order, specs, fingers=2):
+    """Fingers of each group of order, from specs[token] = (device, outer
+    net, gate, inner net, gate side); a group's fingers share the inner net.
+    A token (name, count) gives a group of its own size, and (name, count,
+    True) turns it, so that a single finger shows its inner net first."""
+    result = []
+    for token in order:
+        count, turn = fingers, False
+        if isinstance(token, tuple):
+            token, count, *rest = token
+            turn = bool(rest and rest[0])
+        device, outer, gate, inner, side = specs[token]
+        if turn:
+            outer, inner = inner, outer
+        result += units(device, outer, gate, inner, count, side)
+    return result
+
+
+def half_row(fingers):
+    """One half of a palindrome row holding half of each device's fingers:
+    an odd half count starts with a single finger, the pairs of fingers
+    then go round the devices in turn"""
+    half = [(name, 1, True) for name, count in fingers.items() if count % 4]
+    left = {name: count // 4 for name, count in fingers.items()}
+    while any(left.values()):
+        for name in fingers:
+            if left[name]:
+                half.append(name)
+                left[name] -= 1
+    return half
+
+
+def palindrome(half, middle=()):
+    """half, then middle, then half reversed with its single fingers turned:
+    every device of the row then has its centroid on the row's centre line"""
+    mirrored = [(token[0], token[1], not (token[2] if len(token) > 2 else False))
+                if isinstance(token, tuple) else token for token in reversed(half)]
+    return list(half) + list(middle) + mirrored
+
+
+def halves(count, first="p"):
+    return [token for pair in pairs(count, first) for token in pair]
+
+
+def amp(sizes):
+    devices, res = sizes["devices"], sizes["resistors"]
+    cell = Cell("sh_tia_amp")
+    rows = []
+
+    def add(child, prefix, nets=None):
+        rows.append((child, prefix, nets or {}))
+
+    # output stage: M1 of both halves interleaved, gp gates above, gn below
+    specs = {"p": ("m1p", "vdd", "gp", "vop", "n"), "n": ("m1n", "vdd", "gn", "von", "s")}
+    m1 = devices["m1"]["nf"]
+    add(row("amp_m1", "pfet", devices["m1"], groups(halves(m1 // 2), specs), "vdd",
+            {"m1p": "vdd", "m1n": "vdd"}), "xm1")
+
+    # S1 of both halves ABBA, with each half-size dummy beside its own G
+    s1 = [Unit("s1dp", "gp", "ck1b", "gp", "s"), Unit("s1p", "gp", "ck1", "dp"),
+          Unit("s1n", "dn", "ck1", "gn"), Unit("s1n", "gn", "ck1", "dn"),
+          Unit("s1p", "dp", "ck1", "gp"), Unit("s1dn", "gn", "ck1b", "gn", "s")]
+    add(row("amp_s1", "nfet", devices["s1"], s1, "vss",
+            {"s1p": "gp", "s1dp": "gp", "s1n": "gn", "s1dn": "gn"}), "xs1")
+
+    # NMOS mirror from vbn: M2, the X reserve sinks, the clamp and M4 bias legs
+    fingers = {"m2p": devices["m2"]["nf"], "m2n": devices["m2"]["nf"],
+               "mxsp": devices["mx_sink"]["nf"], "mxsn": devices["mx_sink"]["nf"],
+               "mrn": devices["mrn"]["nf"], "mb3": devices["mb3"]["nf"]}
+    order = palindrome(half_row(fingers), ["mbn"] * (devices["mbn"]["nf"] // 2))
+    drains = {"m2p": "vop", "m2n": "von", "mxsp": "xsp", "mxsn": "xsn",
+              "mrn": "vclamp", "mb3": "vb4", "mbn": "vbn"}
+    specs = {name: (name, "vss", "vbn", drain, "n") for name, drain in drains.items()}
+    add(row("amp_vbn", "nfet", devices["m2"], groups(order, specs), "vss",
+            {name: "vss" for name in drains}), "xvbn")
+
+    # S2 of both halves ABBA on a shared vclamp, each dummy on its own D
+    s2 = [Unit("s2dp", "dp", "ck2b", "dp", "s"), Unit("s2p", "dp", "ck2", "vclamp"),
+          Unit("s2n", "vclamp", "ck2", "dn"), Unit("s2n", "dn", "ck2", "vclamp"),
+          Unit("s2p", "vclamp", "ck2", "dp"), Unit("s2dn", "dn", "ck2b", "dn", "s")]
+    add(row("amp_s2", "nfet", devices["s2"], s2, "vss",
+            {"s2p": "vclamp", "s2dp": "dp", "s2n": "vclamp", "s2dn": "dn"}), "xs2")
+
+    # vclamp replica load
+    add(row("amp_clamp", "pfet", devices["mrc"],
+            units("mrc", "vdd", "vclamp", "vclamp", devices["mrc"]["nf"]), "vdd",
+            {"mrc": "vdd"}), "xrc")
+
+    # clock generator: one finger per island, so that every gate gets a trunk
+    def clock(kind, rail):
+        fingers = [Unit(f"i1{kind[0]}", "trkb", "trk", rail, "n"),
+                   Unit(f"i2{kind[0]}", rail, "trkb", "ck1", "s"),
+                   Unit(f"i3{kind[0]}", "ck1b", "ck1", rail, "n"),
+                   Unit(f"i5{kind[0]}", rail, "dl1", "ck2", "s"),
+                   Unit(f"i6{kind[0]}", "ck2b", "ck2", rail, "n")]
+        size = devices["invn" if kind == "nfet" else "invp"]
+        cell = device_row(f"amp_clock_{kind}", kind, nm(size["w"]), nm(size["l"]), fingers, rail,
+                          {unit.device: rail for unit in fingers}, cut_all=True)
+        cell.nets = {node: node for device in cell.devices for node in device.nodes}
+        return cell
+    add(clock("pfet", "vdd"), "xckp")
+    add(clock("nfet", "vss"), "xckn")
+    add(row("amp_delay_p", "pfet", devices["dlyp"], [Unit("i4p", "vdd", "trkb", "dl1")], "vdd",
+            {"i4p": "vdd"}), "xdlp")
+    add(row("amp_delay_n", "nfet", devices["dlyn"], [Unit("i4n", "vss", "trkb", "dl1")], "vss",
+            {"i4n": "vss"}), "xdln")
+
+    # X reserve switches
+    sx = [Unit("sxp", "xp", "ck2", "xsp"), Unit("sxn", "xsn", "ck2", "xn"),
+          Unit("sxn", "xn", "ck2", "xsn"), Unit("sxp", "xsp", "ck2", "xp")]
+    add(row("amp_sx", "nfet", devices["sx"], sx, "vss", {"sxp": "xp", "sxn": "xn"}), "xsx")
+
+    # X replicas and M12 of both halves
+    specs = {"p": ("m12xp", "vdd", "bp", "xsp", "n"), "n": ("m12xn", "vdd", "bn", "xsn", "s")}
+    add(row("amp_m12x", "nfet", devices["m12x"],
+            groups(halves(devices["m12x"]["nf"] // 2), specs), "vss",
+            {"m12xp": "xsp", "m12xn": "xsn"}), "xm12x")
+    specs = {"p": ("m12p", "xp", "bp", "dp", "n"), "n": ("m12n", "xn", "bn", "dn", "s")}
+    add(row("amp_m12", "nfet", devices["m12"], groups(halves(devices["m12"]["nf"] // 2), specs),
+            "vss", {"m12p": "xp", "m12n": "xn"}), "xm12")
+
+    # M4 loads and their diode, in three rows
+    specs = {"p": ("m4p", "n4p", "vb4", "dp", "n"), "n": ("m4n", "n4n", "vb4", "dn", "n"),
+             "d": ("mp4", "np4", "vb4", "vb4", "n")}
+    plans = [palindrome(["p", "n", "p", "n", "d"], [("d", 1)]),
+             palindrome(["n", "p", "n", "p", "d"]),
+             palindrome([("p", 1, True), ("n", 1, True), "p", "n"], ["d"])]
+    for index, order in enumerate(plans):
+        add(row(f"amp_m4_{index}", "pfet", devices["m4"], groups(order, specs), "vdd",
+                {"m4p": "n4p", "m4n": "n4n", "mp4": "np4"}), f"xm4_{index}")
+
+    # bias and load resistors
+    add(resistors("amp_rbias", res["rbs"], interleave({"a": 6, "b": 6, "c": 4, "d": 2, "e": 2}),
+                  {"a": ("nbs", "vss"), "b": ("nb2", "vss"), "c": ("vdd", "np4"),
+                   "d": ("vdd", "n4p"), "e": ("vdd", "n4n")}), "xrb")
+
+    # local amplifiers of X, one row a half
+    for half, other in (("p", "n"), ("n", "p")):
+        specs = {"a": (f"ma1{half}", f"ta{half}", f"x{half}", f"b{half}", "n"),
+                 "b": (f"ma2{half}", f"ta{half}", f"vr{half}", f"am{half}", "s")}
+        add(row(f"amp_local_{half}", "pfet", devices["ma_in"], groups("abba", specs), "vdd",
+                {f"ma1{half}": f"ta{half}", f"ma2{half}": f"ta{half}"}), f"xla{half}")
+    loads = (split_pair(("ma3p", "amp", "amp", "vss"), ("ma4p", "bp", "amp", "vss")) +
+             split_pair(("ma3n", "amn", "amn", "vss"), ("ma4n", "bn", "amn", "vss"), "s"))
+    add(row("amp_local_load", "nfet", halved(devices["ma_load"]), loads, "vss",
+            {"ma3p": "vss", "ma4p": "vss", "ma3n": "vss", "ma4n": "vss"}), "xlal")
+
+    # PMOS bias mirror from vbp
+    order = ["tap", "tan", "mpn", "mpb", "mpn", "mpb", "mpb", "mpn", "mpb", "mpn", "tan", "tap"]
+    drains = {"tap": "tap", "tan": "tan", "mpn": "vbn", "mpb": "vbp"}
+    specs = {name: ({"tap": "matp", "tan": "matn"}.get(name, name), "vdd", "vbp", drain, "n")
+             for name, drain in drains.items()}
+    add(row("amp_vbp", "pfet", devices["mpb"], groups(order, specs), "vdd",
+            {"matp": "vdd", "matn": "vdd", "mpn": "vdd", "mpb": "vdd"}), "xvbp")
+    add(row("amp_servo_tail", "pfet", halved(devices["ms_tail"]),
+            split_pair(("mstp", "tsp", "vbp", "vdd"), ("mstn", "tsn", "vbp", "vdd")), "vdd",
+            {"mstp": "vdd", "mstn": "vdd"}), "xst")
+
+    # X servo pairs, one row a half, and their loads
+    for half in ("p", "n"):
+        specs = {"a": (f"ms1{half}", f"ts{half}", f"xf{half}", f"vr{half}", "n"),
+                 "b": (f"ms2{half}", f"ts{half}", "vxref", f"sm{half}", "s")}
+        count = devices["ms_in"]["nf"] // 2
+        # ms2 takes the middle group, ms1 a single finger at each end
+        order = palindrome([("a", 1, True)] + ["b", "a"] * (count // 2), ["b"])
+        add(row(f"amp_servo_{half}", "pfet", devices["ms_in"], groups(order, specs), "vdd",
+                {f"ms1{half}": f"ts{half}", f"ms2{half}": f"ts{half}"}), f"xsv{half}")
+    loads = (split_pair(("ms3p", "smp", "smp", "vss"), ("ms4p", "vrp", "smp", "vss")) +
+             split_pair(("ms3n", "smn", "smn", "vss"), ("ms4n", "vrn", "smn", "vss"), "s"))
+    add(row("amp_servo_load", "nfet", halved(devices["ms_load"]), loads, "vss",
+            {"ms3p": "vss", "ms4p": "vss", "ms3n": "vss", "ms4n": "vss"}), "xsl")
+    count = devices["ms_comp"]["nf"]
+    for half in ("p", "n"):
+        for index in range(2):
+            add(row(f"amp_servo_c{half}{index}", "pfet", devices["ms_comp"],
+                    units(f"msc{half}", "vdd", f"vr{half}", "vdd", count // 2), "vdd",
+                    {f"msc{half}": "vdd"}), f"xsc{half}{index}")
+
+    # X filter resistors
+    add(resistors("amp_rxf", res["rxf"], "abba", {"a": ("xp", "xfp"), "b": ("xn", "xfn")}), "xrx")
+
+    # X sinks in four rows, alternating which half starts (2D common centroid)
+    specs = {"p": ("msinkp", "nsp", "vcntl", "xp", "n"), "n": ("msinkn", "nsn", "vcntl", "xn", "n")}
+    total = devices["msink"]["nf"] // 2
+    counts = [total // 4 + (1 if index < total % 4 else 0) for index in range(4)]
+    for index, count in enumerate(counts):
+        add(row(f"amp_sink_{index}", "nfet", devices["msink"],
+                groups(halves(count, "p" if index % 2 == 0 else "n"), specs), "vss",
+                {"msinkp": "nsp", "msinkn": "nsn"}), f"xsk{index}")
+
+    # sink degeneration: six strings of four a half, interleaved
+    strings = res["rsink"]["parallel"]
+    letters = "abcdefghijkl"[:2 * strings]
+    base = "".join(p + n for p, n in zip(letters[:strings], letters[strings:]))
+    order = (base + base[::-1]) * (res["rsink"]["series"] // 2)
+    ends = {letter: ("nsp" if index < strings else "nsn", "vss") for index, letter in enumerate(letters)}
+    add(resistors("amp_rsink", res["rsink"], order, ends), "xrs")
+
+    # ibias mirror
+    add(row("amp_ibias", "nfet", halved(devices["mbs"]),
+            split_pair(("mbs", "ibias", "ibias", "nbs"), ("mb2", "vbp", "ibias", "nb2")), "vss",
+            {"mbs": "nbs", "mb2": "nb2"}), "xib")
+
+    # Cc of each half, side by side on top, and Rc under them
+    cap_p = capacitor("amp_ccp", sizes["capacitors"]["cc"])
+    cap_n = capacitor("amp_ccn", sizes["capacitors"]["cc"])
+    rc = resistors("amp_rc", res["rc"], "abba", {"a": ("gp", "cp"), "b": ("gn", "cn")})
+    placed, bottom = stack(cell, [(rc, "xrcc", {})] + rows)
+    top = max(item.box().y1 for item in placed) + ROW_GAP
+    caps = []
+    for child, prefix, nets, right in ((cap_p, "xccp", {"top": "cp", "bottom": "vop"}, False),
+                                       (cap_n, "xccn", {"top": "cn", "bottom": "von"}, True)):
+        box = child.bbox()
+        dx = ROW_GAP // 2 - box.x0 if right else -ROW_GAP // 2 - box.x1
+        caps.append(Placed(cell, child, dx, top - box.y0, prefix, nets))
+    blockages = []
+    for item in caps:
+        plate = item.child.blockage.moved(item.dx, item.dy).grow(CAP_SPACE - TRACK_SPACE)
+        blockages.append((plate.x0, plate.x1, plate.y0, plate.y1, item.net("bottom")))
+    trunks = route(cell, placed + caps, widths={"vdd": POWER_WIDTH, "vss": POWER_WIDTH},
+                   blockages=blockages)
+    label(cell, "sh_tia_amp", trunks)
+    by_prefix = {item.prefix: item for item in placed}
+    cell.matched = [
+        ("amp_m1", ["xm1"], "vop", "von"),
+        ("amp_m2", ["xvbn"], "vop", "von"),
+        ("amp_reserve", ["xvbn"], "xsp", "xsn"),
+        ("amp_m12", ["xm12"], "dp", "dn"),
+        ("amp_m12x", ["xm12x"], "xsp", "xsn"),
+        ("amp_m4", ["xm4_0", "xm4_1", "xm4_2"], "dp", "dn"),
+        ("amp_sinks", ["xsk0", "xsk1", "xsk2", "xsk3"], "xp", "xn"),
+        ("amp_local_p", ["xlap"], "bp", "amp"),
+        ("amp_local_n", ["xlan"], "bn", "amn"),
+        ("amp_servo_p", ["xsvp"], "vrp", "smp"),
+        ("amp_servo_n", ["xsvn"], "vrn", "smn"),
+        ("amp_vbp_tails", ["xvbp"], "tap", "tan"),
+        ("amp_vbp", ["xvbp"], "vbp", "vbn"),
+        ("amp_ibias", ["xib"], "ibias", "vbp"),
+        ("amp_local_load_p", ["xlal"], "amp", "bp"),
+        ("amp_local_load_n", ["xlal"], "amn", "bn"),
+        ("amp_servo_load_p", ["xsl"], "smp", "vrp"),
+        ("amp_servo_load_n", ["xsl"], "smn", "vrn"),
+        ("amp_servo_tail", ["xst"], "tsp", "tsn"),
+        ("amp_s1", ["xs1"], "dp", "dn"),
+        ("amp_s2", ["xs2"], "dp", "dn"),
+        ("amp_sx", ["xsx"], "xsp", "xsn"),
+    ]
+    cell.matched = [(name, [by_prefix[prefix] for prefix in prefixes], first, second)
+                    for name, prefixes, first, second in cell.matched]
+    return cell
+
+
+def matched_view(name, rows, nets):
+    """The rows of one matched group as placed, with their strips of nets
+    labelled, for the centroid check"""
+    view = Cell(name)
+    for item in rows:
+        view.shapes += [(layer, rect.moved(item.dx, item.dy)) for layer, rect in item.child.shapes]
+    gds = view.gds_cell()
+    number, texttype = LABEL["met2"]
+    for item in rows:
+        for terminal in item.terminals():
+            if terminal.net in nets and terminal.layer == "met2":
+                gds.add(gdstk.Label(terminal.net, (terminal.rect.cx, terminal.rect.cy),
+                                    layer=number, texttype=texttype))
+    return gds
+
+
+def write_matched(cell, folder):
+    """One GDS for each matched group and a list of the checks to run"""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = []
+    for name, rows, first, second in getattr(cell, "matched", []):
+        library = gdstk.Library(unit=DBU_UM * 1e-6, precision=DBU_UM * 1e-6)
+        library.add(matched_view(name, rows, {first, second}))
+        library.write_gds(str(folder / f"{name}.gds"))
+        lines.append(f"{name}.gds {first} {second}")
+    return lines
 
 
 def rnet(sizes):
@@ -265,11 +611,15 @@ def rnet(sizes):
 
 
 def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else "build/sh_tia")
+    folder = Path(argv[1] if len(argv) > 1 else "build/sh_tia/layout")
     sizes = json.loads((HERE / "sizes.json").read_text())
-    for cell in (cmfb(sizes), rnet(sizes)):
+    checks = []
+    for cell in (cmfb(sizes), rnet(sizes), amp(sizes)):
         cell.write(folder)
         print(f"wrote {folder / cell.name}.gds")
+        checks += write_matched(cell, folder / "matched")
+    (folder / "matched" / "checks.txt").write_text("\n".join(checks) + "\n")
+    print(f"wrote {len(checks)} matched groups into {folder / 'matched'}")
 
 
 if __name__ == "__main__":

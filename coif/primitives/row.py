@@ -21,10 +21,11 @@ class Terminal:
     rect: Rect
     stretch: bool = False
     y: int = None
+    tab: bool = False       # a met1 tab left on met2 by a via at (centre, y)
 
     def moved(self, dx, dy, net):
         y = None if self.y is None else self.y + dy
-        return Terminal(net, self.layer, self.rect.moved(dx, dy), self.stretch, y)
+        return Terminal(net, self.layer, self.rect.moved(dx, dy), self.stretch, y, self.tab)
 
 
 @dataclass
@@ -38,41 +39,45 @@ class Unit:
     side: str = "n"
 
 
-def device_row(name, kind, w, l, units, body, sources, dummies=True):
+def device_row(name, kind, w, l, units, body, sources, dummies=True, cut_all=False):
     """Fingers left to right, sharing diffusion where neighbours meet on one
     net and cut where they do not, with a shorted dummy at each end, inside a
     guard ring on body. sources gives each device's source net. Every net
     ends in terminals: a met2 strip for each diffusion net, the gate bars or
-    a met2 line over them for each gate net, the ring sides for body."""
+    a met2 line over them for each gate net, the ring sides for body. cut_all puts every finger on its own
+    diffusion, which spaces gate bars of different nets wide enough for a
+    trunk each."""
     w, l = whole(w, "w"), whole(l, "l")
     if not units:
         raise ValueError("units: a row needs at least one finger")
+    for unit in units:
+        if unit.device.startswith("dummy"):
+            raise ValueError(f"{name}: device {unit.device}: names starting with dummy are "
+                             f"the row's own end dummies")
     cell = Cell(name)
     fingers = []
     diffs = []
+    # end dummies on islands of their own with every terminal on body, so
+    # that they are shorted devices wherever the row ends
     if dummies:
         first, last = units[0], units[-1]
         end_side = {"n": "s", "s": "n", "both": "s"}
         fingers.append(Finger("dummy", body, end_side[first.side]))
-        diffs += [first.left, first.left]
+        diffs += [body, (body, first.left)]
     else:
         diffs.append(units[0].left)
     for index, unit in enumerate(units):
         if index:
             previous = units[index - 1].right
-            diffs.append(previous if previous == unit.left else (previous, unit.left))
+            same = previous == unit.left and not cut_all
+            diffs.append(previous if same else (previous, unit.left))
         fingers.append(Finger(unit.device, unit.gate, unit.side))
-    diffs.append(units[-1].right)
     if dummies:
         fingers.append(Finger("dummy", body, end_side[last.side]))
-        diffs.append(last.right)
-        sources = {**sources, "dummy": first.left}
-        if last.right != first.left:
-            # each dummy has both sides on one net, so name them apart
-            fingers[0] = Finger("dummy_l", body, fingers[0].side)
-            fingers[-1] = Finger("dummy_r", body, fingers[-1].side)
-            sources.pop("dummy")
-            sources.update(dummy_l=first.left, dummy_r=last.right)
+        diffs += [(last.right, body), body]
+        sources = {**sources, "dummy": body}
+    else:
+        diffs.append(units[-1].right)
 
     nets = list(dict.fromkeys(net for entry in diffs
                               for net in (entry if isinstance(entry, tuple) else (entry,))))
@@ -101,8 +106,9 @@ def device_row(name, kind, w, l, units, body, sources, dummies=True):
             else:
                 raise ValueError(f"{name}: gate {net} has {len(bars)} bars on side {side} "
                                  f"beside other gate nets; give it a side of its own")
+    # nothing else lies along a ring side outside the ring, so it may stretch
     for side in ("bottom", "top"):
-        terminals.append(Terminal(body, "met1", ring.sides[side]))
+        terminals.append(Terminal(body, "met1", ring.sides[side], stretch=True))
 
     for net, strip in wires.items():
         if net != body:
