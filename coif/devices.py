@@ -20,6 +20,8 @@ STRIP_M2 = 300
 STRIP_SPACE = 200
 VIA_PAD = rule("via.1a") + 2 * rule("via.5a")
 STRIP_PITCH = STRIP_M2 + STRIP_SPACE
+# contact spacing of a sparse tap: inside the ring check's gap, corners included
+SPARSE_SPACE = 400
 # gate bars of one side keep these spacings on each layer they draw
 BAR_SPACINGS = (("poly", "poly.2"), ("npc", "npc.2"), ("li", "li.3"), ("met1", "met1.2"))
 
@@ -55,19 +57,23 @@ def via1(cell, cx, cy, horizontal=True):
     return cut
 
 
-def tap(cell, rect, kind):
+def tap(cell, rect, kind, sparse=False):
     """A contacted tap: p+ (kind "p") or n+ (kind "n"), with li and met1 over
-    its whole area and one row of contacts kept licon.7 inside it."""
+    its whole area and one row of contacts kept licon.7 inside it. sparse
+    leaves out every other contact."""
     if kind not in ("p", "n"):
         raise ValueError(f"unknown tap kind {kind}")
     cell.add("tap", rect)
     cell.add("psdm" if kind == "p" else "nsdm", rect.grow(rule("nsd.5a")))
-    licons = cut_array("licon", rect.grow(-rule("licon.7")))
+    spaces = {layer: (SPARSE_SPACE if sparse else rule(space))
+              for layer, (size, space) in (("licon", ("licon.1", "licon.2")),
+                                           ("mcon", ("mcon.1", "mcon.2")))}
+    licons = cut_array("licon", rect.grow(-rule("licon.7")), spaces["licon"])
     if not licons:
         raise ValueError("tap too small for a contact")
     cell.add_all("licon", licons)
     cell.add("li", rect)
-    cell.add_all("mcon", cut_array("mcon", bounding(licons)))
+    cell.add_all("mcon", cut_array("mcon", bounding(licons), spaces["mcon"]))
     return cell.add("met1", rect)
 
 

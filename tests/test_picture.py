@@ -8,7 +8,7 @@ from pathlib import Path
 
 MAIN = Path(__file__).resolve().parents[1]
 SCRIPT = MAIN / "blocks" / "sh_tia" / "picture.py"
-CMFB = MAIN / "build" / "sh_tia" / "sh_tia_cmfb.gds"
+CMFB = MAIN / "build" / "sh_tia" / "layout" / "sh_tia_cmfb.gds"
 
 
 def picture(*args, **environment):
@@ -21,7 +21,7 @@ def picture(*args, **environment):
 
 
 def test_cmfb_is_drawn_1600_pixels_wide(tmp_path):
-    assert CMFB.is_file(), f"no {CMFB}: run python3 blocks/sh_tia/layout.py build/sh_tia"
+    assert CMFB.is_file(), f"no {CMFB}: run make views"
     done = picture(CMFB, tmp_path)
     assert done.returncode == 0
     png = tmp_path / "sh_tia_cmfb.png"

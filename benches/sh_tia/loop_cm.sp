@@ -21,12 +21,14 @@ vbreak f r dc 0 ac 0
 iinj 0 r dc 0 ac 0
 
 .control
+* 20 points a decade: on the extracted cells at tt, 10 a decade moved pm_deg
+* of loop_dm by 0.13 deg from 40, and each sweep costs its own operating point
 alter vbreak acmag = 1
-ac dec 40 1k 1g
+ac dec 20 1k 1g
 let tv = -v(r) / v(f)
 alter vbreak acmag = 0
 alter iinj acmag = 1
-ac dec 40 1k 1g
+ac dec 20 1k 1g
 let iforward = -i(vbreak)
 let ireturn = iforward - 1
 let ti = -ireturn / iforward

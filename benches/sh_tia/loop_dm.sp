@@ -25,15 +25,17 @@ iinjp 0 rp dc 0 ac 0
 iinjn 0 rn dc 0 ac 0
 
 .control
+* 20 points a decade: on the extracted cells at tt, 10 a decade moved pm_deg
+* of loop_dm by 0.13 deg from 40, and each sweep costs its own operating point
 alter vbreakp acmag = 0.5
 alter vbreakn acmag = -0.5
-ac dec 40 1k 1g
+ac dec 20 1k 1g
 let tv = -(v(rp) - v(rn)) / (v(fp) - v(fn))
 alter vbreakp acmag = 0
 alter vbreakn acmag = 0
 alter iinjp acmag = 0.5
 alter iinjn acmag = -0.5
-ac dec 40 1k 1g
+ac dec 20 1k 1g
 let iforward = -(i(vbreakp) - i(vbreakn))
 let ireturn = iforward - 1
 let ti = -ireturn / iforward

@@ -64,7 +64,7 @@ def resistors(name, size, order, ends, body="vss"):
     (letter: (first net, last net)). Each free head gets a met1 tab over its
     own body, clear of the link tracks on the heads, where the trunk lands."""
     w, l = nm(size["w"]), nm(size["l"])
-    cell = resistor_array(name, w, l, order, body=body)
+    cell = resistor_array(name, w, l, order, body=body, sparse_ring=True)
     terminals = []
     depth = {True: 0, False: 0}
     middle = cell.bbox(["poly"]).cy
@@ -106,7 +106,8 @@ def capacitor(name, size):
     cell.add("met4", tab)
     column = cell.bbox(["via3"])
     bottom = Rect(plate.x1 - 380, plate.y0, plate.x1, plate.y1)
-    cell.terminals = [Terminal("top", "met4", tab, y=tab.y0 + 200),
+    # nothing else runs on met4 below the plates, so the tab may stretch
+    cell.terminals = [Terminal("top", "met4", tab, stretch=True, y=tab.y0 + 200),
                       Terminal("bottom", "met3", bottom, y=bottom.y0 + 200)]
     cell.nets = {}
     cell.blockage = plate

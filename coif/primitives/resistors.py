@@ -50,7 +50,7 @@ def reach_head(cell, head, cy, side):
     return head
 
 
-def resistor_array(name, w, l, order, body="vss"):
+def resistor_array(name, w, l, order, body="vss", sparse_ring=False):
     """Units in a row in the given order (resistor names), a dummy unit at
     each end. Each resistor NAME runs in series from port NAMEp to NAMEn;
     the dummies and the substrate are on body."""
@@ -112,7 +112,8 @@ def resistor_array(name, w, l, order, body="vss"):
                              f"units of l = {l} nm; lengthen the units")
 
     # ring, with the dummies strapped to it
-    ring = guard_ring(cell, poly.grow(rule("rpm.3")), "p", body, clearance=CLEARANCE + 200)
+    ring = guard_ring(cell, poly.grow(rule("rpm.3")), "p", body, clearance=CLEARANCE + 200,
+                      sparse=sparse_ring)
     for index, side in ((0, "left"), (len(units) - 1, "right")):
         for head in heads[index]:
             edge = ring.sides[side]

@@ -35,11 +35,13 @@ def side_rects(inner, width):
     }
 
 
-def guard_ring(cell, guarded, kind, net, clearance=CLEARANCE):
+def guard_ring(cell, guarded, kind, net, clearance=CLEARANCE, sparse=False):
     """A closed tap ring around the rectangle guarded, contacted all round.
 
     kind "p" is a p+ substrate ring, "n" an n+ ring in an n-well that also
     covers everything inside it. clearance is in nm, at least MIN_CLEARANCE.
+    sparse leaves out every other contact, which a block of many rings takes
+    to keep its extracted netlist small.
     """
     if kind not in ("p", "n"):
         raise ValueError(f"unknown ring kind {kind}")
@@ -50,7 +52,7 @@ def guard_ring(cell, guarded, kind, net, clearance=CLEARANCE):
     inner = guarded.grow(clearance)
     sides = side_rects(inner, RING_WIDTH)
     outer = bounding(sides.values())
-    metal = {name: tap(cell, rect, kind) for name, rect in sides.items()}
+    metal = {name: tap(cell, rect, kind, sparse) for name, rect in sides.items()}
     if kind == "n":
         cell.add("nwell", outer.grow(rule("diff/tap.10")))
     return Ring(kind, net, inner, outer, metal)

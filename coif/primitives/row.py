@@ -85,7 +85,7 @@ def device_row(name, kind, w, l, units, body, sources, dummies=True, cut_all=Fal
     room, beside = strip_plan(kind, w, l, nets, {"n": nets[:half], "s": nets[half:]})
     row = mos_row(cell, kind, w, l, fingers, diffs, body, sources=sources, room=room)
     wires = strips(cell, row, nets, beside=beside)
-    ring = guard_ring(cell, row.extent, "p" if kind == "nfet" else "n", body)
+    ring = guard_ring(cell, row.extent, "p" if kind == "nfet" else "n", body, sparse=True)
 
     terminals = []
     for net, strip in wires.items():
