@@ -107,7 +107,8 @@ def capacitor(name, size):
     column = cell.bbox(["via3"])
     bottom = Rect(plate.x1 - 380, plate.y0, plate.x1, plate.y1)
     # nothing else runs on met4 below the plates, so the tab may stretch
-    cell.terminals = [Terminal("top", "met4", tab, stretch=True, y=tab.y0 + 200),
+    foot = Rect(tab.x0, tab.y0, tab.x1, tab.y0 + 400)
+    cell.terminals = [Terminal("top", "met4", foot, stretch=True, y=tab.y0 + 200),
                       Terminal("bottom", "met3", bottom, y=bottom.y0 + 200)]
     cell.nets = {}
     cell.blockage = plate

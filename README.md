@@ -13,11 +13,11 @@ On a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view from source: the coif cells into `build/coif/` (GDS, SPICE, pins) and the sh_tia schematic netlists into `build/sh_tia/` |
+| `make` | builds every view from source: the coif cells into `build/coif/` (GDS, SPICE, pins), the sh_tia schematic netlists into `build/sh_tia/` and the sh_tia sub-cell layouts into `build/sh_tia/layout/` |
 | `make test` | builds, runs pytest, then `signoff run` on every configuration in `signoff/` |
 
 The sample-and-hold sh_tia has its own commands, described in
-`doc/sh_tia.md`:
+`doc/sh_tia.md` (circuit and sizing) and `doc/layout.md` (floorplan):
 
 | Command | What it does |
 |---|---|
@@ -25,6 +25,8 @@ The sample-and-hold sh_tia has its own commands, described in
 | `make op` | runs the operating-point deck `benches/sh_tia/op.sp` at the corners and crossings |
 | `make benches` | runs every sh_tia bench on the schematic at the three corners with `signoff sim` and prints each figure (about 30 core-minutes) |
 | `make full` | the long runs: THD from 256 held samples, and the pedestal row on 200 mismatch samples |
+| `make pictures` | renders the three sh_tia sub-cell layouts to PNG files in `build/sh_tia/pictures/` with KLayout and the kit's layer colours |
+| `make cc` | reads Cc of each half from the extracted amplifier that `signoff run signoff/sh_tia.toml` left in `build/signoff/` |
 | `signoff run signoff/sh_tia.toml` | the sign-off of sh_tia; `make test` runs it |
 
 `make` installs the Python packages it imports (gdstk, numpy and klayout) with pip
@@ -115,6 +117,33 @@ Two gate bars of one side must keep poly.2, npc.2, li.3 and met1.2 apart,
 and `mos_row` refuses fingers whose bars would not (for example gate nets
 a, b, a on one side at L = 150 nm); give one net the other side or a longer
 L.
+
+### Rows and routes for a block
+
+Block layout uses two more pieces. `primitives.row.device_row(name, kind,
+w, l, units, body, sources)` draws fingers of several devices in one row,
+left to right, each a `Unit(device, left net, gate, right net, side)`.
+Neighbours share their diffusion where their nets meet and get a diffusion
+cut where they do not (`mos_row` takes a pair `(left, right)` in `diffs` for
+a cut). Each end gets a dummy on an island of its own with every terminal on
+the body, so that LVS drops it. The row sits in a ring whose contacts keep
+400 nm apart instead of 170 nm, which cuts the contacts by 40 % and keeps a
+block's extracted netlist smaller. It returns `Terminal`s: the met2 strip of each
+diffusion net, a met2 line over the gate bars of each gate net, and the ring
+sides, each marked where it may be stretched along its own metal.
+
+`route.py` joins pins of placed cells with straight runs:
+
+| Function | What it draws |
+|---|---|
+| `Placed(parent, child, dx, dy, prefix, nets)` | places a child and finds its pins (`pin(name)`) and terminals by the parent's nets |
+| `via_stack(cell, x, y, low, high)` | cuts and pads from metal low up to metal high |
+| `run(cell, layer, start, end)` | a horizontal or vertical run |
+| `connect(cell, (placed, pin), (placed, pin), layer)` | one straight run on layer between two pins that share an x or y span, with a via stack at each end |
+
+A run onto a pin that does not exist raises `RouteError` with the pins the
+cell has. There is no autorouter: `blocks/sh_tia/layout.py` gives every net
+one vertical met3 trunk and joins each terminal to it straight.
 
 ### Narrow devices
 
@@ -212,7 +241,11 @@ python3 -m coif.checks.centroid build/coif/coif_pair.gds da db
 make check-centroid
 ```
 
-It fails on a missing or unreadable GDS. The planted fault
+It fails on a missing or unreadable GDS. `make check-centroid` also runs it on
+every matched group of the sh_tia sub-cells: `blocks/sh_tia/layout.py`
+writes each group's rows as placed, with the two nets under test labelled,
+into `build/sh_tia/layout/matched/`, and lists the checks in `checks.txt`
+there. The planted fault
 `tests/faults/pair_centroid_shift.patch` moves one A group of the pair by one
 group pitch; `signoff run` applies it to a copy and expects the centroid test
 to fail.
@@ -228,6 +261,8 @@ for PMOS). A cell with nothing to guard, such as the MiM capacitor, passes.
 python3 -m coif.checks.rings build/coif/coif_nfet.gds
 make check-rings
 ```
+
+`make check-rings` reads the coif cells and the three sh_tia sub-cells.
 
 Two planted faults go with it: `ring_gap.patch` cuts one contact pitch out
 of one side of every ring, and `ring_removed.patch` draws coif_nfet with no
@@ -267,9 +302,9 @@ the last runs are in `doc/sh_tia.md`.
 
 | Path | Contents |
 |---|---|
-| `coif/` | the library: `tech.py`, `shapes.py`, `cell.py`, `devices.py`, `primitives/`, `checks/` |
-| `blocks/sh_tia/` | the sample-and-hold: `size.py` and its kit sweep, `sizes.json`, `netlist.py` and the schematic netlists it writes, `op.py` |
+| `coif/` | the library: `tech.py`, `shapes.py`, `cell.py`, `devices.py`, `route.py`, `primitives/`, `checks/` |
+| `blocks/sh_tia/` | the sample-and-hold: `size.py` and its kit sweep, `sizes.json`, `netlist.py` and the schematic netlists it writes, `op.py`, `layout.py` (the sub-cell layouts), `picture.py`, `cc_report.py` |
 | `benches/` | ngspice decks: `coif/` for the primitive rows, `sh_tia/` for the block; `measure/` the THD scripts |
 | `signoff/` | sign-off configurations, the locked limits, `pending` |
 | `tests/` | pytest; `cases/` holds inputs that the tests draw, `faults/` the planted patches |
-| `doc/` | measured figures of the reference cells, the sh_tia circuit and its design review |
+| `doc/` | measured figures of the reference cells, the sh_tia circuit, its floorplan and its design review |

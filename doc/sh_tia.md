@@ -160,24 +160,36 @@ models as a linear resistor, and 6 dB of the THD margin is kept for it.
 ## Sign-off figures on the schematic
 
 `signoff run signoff/sh_tia.toml` runs the benches of `benches/sh_tia/` (the
-README lists them) on the schematic netlists at the three corners, because
-no cell is drawn yet; it prints every row as met "on the schematic" and
-keeps the row open. The figures below are from the CI run of commit cf267f9
-on a fresh clone, on two cores, on 2026-12-24; size.py's predictions are
-those of the previous section.
+README lists them) at the three corners. The rows of the top cell run on the
+schematic netlists, because the top cell is not drawn yet; signoff prints
+them as met "on the schematic" and keeps them open. The loop rows pm_dm and
+pm_cm belong to the sub-cells, which are drawn, and run on their extracted
+netlists; `doc/layout.md` gives those figures. The figures below are from
+the CI run of commit f832e98 on a fresh clone, on two cores, on 2026-12-24,
+except the two loop rows, which are the schematic figures of the CI run of
+commit cf267f9, before the layout. size.py's predictions are those of the
+previous section.
 
 | Row | Limit | tt | ss_125c_1v62 | ff_m40c_1v98 | size.py (tt, ss, ff) |
 |---|---|---|---|---|---|
-| thd_hold (dB) | at most -60 | -93.5 | -90.6 | -89.9 | -88.2, -87.6, -89.9 |
+| thd_hold (dB) | at most -60 | -93.0 | -90.7 | -88.3 | -88.2, -87.6, -89.9 |
 | settling (ns) | at most 450 | 160 | 190 | 138 | 185, 245, 140 |
-| pm_dm (deg) | at least 55 | 79.7 | 80.3 | 77.8 | 81.4, 82.8, 79.0 |
-| pm_cm (deg) | at least 45 | 86.0 | 86.1 | 85.9 | 88.4, 88.2, 88.5 |
+| pm_dm (deg), cf267f9 | at least 55 | 79.7 | 80.3 | 77.8 | 81.4, 82.8, 79.0 |
+| pm_cm (deg), cf267f9 | at least 45 | 86.0 | 86.1 | 85.9 | 88.4, 88.2, 88.5 |
 | supply_current (uA) | at most 700 | 364 | 351 | 381 | 387, 376, 401 |
 | hold_drift (mV) | at most 1 | 0.031 | 0.056 | 0.015 | 0.007, 0.009, 0.006 |
 | pedestal_offset (mV) | within 10, mean +/- 3 sigma of 40 samples at tt | -6.30 to 6.19 (mean -0.05, sigma 2.08) | | | 5.62 (3 sigma) |
 | pedestal_corners (mV) | within 10 | -5e-8 | -4e-8 | 2e-8 | 0.011, 0.003, 0.018 |
 | hold_isolation (mV), the project's row | at most 1 | 0.033 | 0.057 | 0.021 | 0.041, 0.053, 0.035 |
-| thd_hold_1v5 (dB), stretch | at most -60 at 1.5 V | -93.7 | -82.3 | -87.0 | none: size.py's grid stops at 1.62 V |
+| thd_hold_1v5 (dB), stretch | at most -60 at 1.5 V | -95.3 | -82.4 | -87.9 | none: size.py's grid stops at 1.62 V |
+
+Every simulation now runs with ngspice's KLU solver (`[spice] options` in
+`signoff/sh_tia.toml`), which the extracted amplifier needs. Against the
+default solver in the run of cf267f9, THD moved by 0.5 dB, 0.1 dB and
+1.6 dB at tt, ss_125c_1v62 and ff_m40c_1v98, and by 1.6, 0.1 and 0.9 dB at
+1.5 V. At -90 dB a harmonic is about 20 uV on the 600 mV tone; the cause of the
+difference was not looked into further. Every other row read the same to
+the figures shown.
 
 The crossover of the differential loop is at 7.38 MHz, 5.54 MHz and
 10.0 MHz, and of the CMFB loop at 0.33 MHz, 0.23 MHz and 0.45 MHz (loop_dm
@@ -198,8 +210,8 @@ Where the schematic and size.py differ by more than 20 %:
   tail of the hold transition, which the 10 ns start of the window still
   catches, at full scale where the two halves do not cancel. It is 18
   times below the limit at its worst corner.
-- thd_hold at tt (5.3 dB, a factor 1.8 in harmonic amplitude) and ss
-  (3.0 dB). size.py divides the second stage's open-loop distortion by the
+- thd_hold at tt (4.8 dB, a factor 1.7 in harmonic amplitude) and ss
+  (3.1 dB). size.py divides the second stage's open-loop distortion by the
   loop gain at fin; it is a bound, and the held samples come out cleaner.
   At ff the two agree.
 - settling at ss_125c_1v62 (245 ns against 190 ns). The estimate adds the
@@ -231,5 +243,8 @@ core of an idle machine at tt, and 3.2 to 4.2 minutes a run in CI, where
 two runs share two cores: 22 core-minutes for the six thd runs against the
 architecture's 18. The whole sh_tia sign-off took 39 core-minutes of
 simulation (thd 22, pedestal 9.9, drift 3.1, supply 1.4, isolation 1.0,
-settle 0.6, loops 0.7), and CI 22 minutes in all.
+settle 0.6, loops 0.7), and CI 22 minutes in all. In the CI run of
+f832e98, with the drawn sub-cells, the sh_tia sign-off took 17 s for DRC,
+18 s for LVS, 194 s for extraction, 1157 s for the benches and 671 s for the
+four acceptance faults, and CI 1940 s in all.
 
