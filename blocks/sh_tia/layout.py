@@ -104,7 +104,6 @@ def capacitor(name, size):
     plate = cell.bbox(["met3"])
     tab = Rect(capm.x0, plate.y0 - CAP_TAB, capm.x0 + 1000, capm.y0 + 1000)
     cell.add("met4", tab)
-    column = cell.bbox(["via3"])
     bottom = Rect(plate.x1 - 380, plate.y0, plate.x1, plate.y1)
     # nothing else runs on met4 below the plates, so the tab may stretch
     foot = Rect(tab.x0, tab.y0, tab.x1, tab.y0 + 400)

@@ -108,7 +108,7 @@ top, the reference divider, and the sense strings.
 
 ## Figures
 
-The figures below come from the CI run of commit f832e98 on a fresh clone,
+The figures below come from the CI run of commit fddc168 on a fresh clone,
 on two cores, on 2026-12-24, except where a line names another run.
 
 ### Sign-off of the sub-cells
@@ -151,15 +151,12 @@ margin falls by 4.5 to 5.0 deg. A lower crossover alone would raise the
 margin, so the loss is phase added below the crossover. The extraction puts
 187 fF of wiring on each first-stage output D, whose trunk runs through the
 S1, S2, M12 and M4 rows, and 286 fF on each X, which move the poles of both nodes down. This reading comes from the wiring figures of the
-extracted netlist (`build/signoff/sh_tia/netlists/sh_tia_amp.spice`, the
-run of f832e98); no run took the two nodes' wiring out one at a time. The
+extracted netlist (`build/signoff/sh_tia/netlists/sh_tia_amp.spice`); no run took the two nodes' wiring out one at a time. The
 CMFB loop changes by under 0.5 deg.
 
 ### Cc after extraction
 
-`make cc` on the extracted amplifier (local run of the working tree after
-f832e98, the same layout but for the met4 foot of each Cc top-plate tab;
-passives nom):
+`make cc` on the extracted amplifier of that run (passives nom):
 
 | Half | MiM units | MiM model (pF) | Wiring, top to bottom (fF) | Total (pF) | sizes.json (pF) | Bottom plate to substrate (fF) | Top plate to ground (fF) |
 |---|---|---|---|---|---|---|---|
@@ -200,12 +197,12 @@ drawn, so this has not been simulated.
 | mirror_halved | M2 from 12 fingers to 6 | pm_dm | 68.6 / 67.9 / 67.2 deg | not caught (listed) |
 | s1_stuck_closed | S1's gate on vdd | hold_drift (schematic) | 528 / 513 / 524 mV | caught |
 
-The corners are tt, ss_125c_1v62 and ff_m40c_1v98. The figures of cc_open,
-mirror_halved and s1_stuck_closed are from the fault runs of the CI run of
-f832e98. In that run rc_shorted counted as caught, but its patched layout
+The corners are tt, ss_125c_1v62 and ff_m40c_1v98, and the figures are
+from the fault runs of signoff. In the CI run of commit f832e98 rc_shorted
+counted as caught, but its patched layout
 shorted G to the output: the trunk of G stretched the whole met4 tab of the
 Cc top plate over the bottom plate's contact column, and the bench found
 no crossover at all. The tab's terminal now holds only its foot below the
 plate, a test covers it, and LVS of each patched layout against its patched
-schematic passes. The rc_shorted figure above is from `signoff sim
-signoff/sh_tia.toml loop_dm` on the patched copy after that fix.
+schematic passes (run by hand on patched copies; the fault runs of signoff
+do not run LVS).
