@@ -95,16 +95,19 @@ def test_bad_resistor_orders_and_bodies_are_refused(case):
         cases.resistor_orders()[case]()
 
 
-@pytest.mark.parametrize("order", ["abcdefabcdef", "abcdefgabcdefg", "abba"])
-def test_every_resistor_of_an_array_is_one_chain(tmp_path, order):
-    cell = resistor_array("chains", w=350, l=5000, order=order)
+@pytest.mark.parametrize("order,l", [("abcdefabcdef", 5000), ("abcdefgabcdefg", 5000),
+                                     ("abba", 5000), ("abcdefgabcdefg", 510)])
+def test_every_resistor_of_an_array_is_one_chain(tmp_path, order, l):
+    # fourteen links over units of the least length once did not fit beside
+    # the heads and were refused; they now run on tracks past the heads
+    cell = resistor_array("chains", w=350, l=l, order=order)
     cell.write_gds(tmp_path / "chains.gds")
     nets = Nets(read_top(tmp_path / "chains.gds"))
-    pins = {pin.name: pin.rect for pin in cell.pins}
+    pins = {pin.name: pin for pin in cell.pins}
     for name in sorted(set(order)):
         start = pins[name + "p"]
-        found = nets.net_at("met1", (start.cx, start.cy))
-        print(f"{order}: resistor {name} reaches {sorted(found)}")
+        found = nets.net_at(start.layer, (start.rect.cx, start.rect.cy))
+        print(f"{order}, l = {l}: resistor {name} reaches {sorted(found)}")
         assert found == {name + "p", name + "n"}
 
 
@@ -113,8 +116,3 @@ def test_one_unit_mim_array_is_drawn_with_both_pins():
     assert [pin.name for pin in cell.pins] == ["top", "bottom"]
     assert [pin.layer for pin in cell.pins] == ["met4", "met4"]
     assert len(cell.devices) == 1
-
-
-def test_links_that_cannot_fit_beside_short_units_are_refused():
-    with pytest.raises(ValueError, match="lengthen the units"):
-        resistor_array("short", w=350, l=510, order="abcdefgabcdefg")

@@ -14,7 +14,7 @@ from coif.primitives.mim import mim_array                     # noqa: E402
 from coif.primitives.resistors import resistor_array          # noqa: E402
 from coif.primitives.row import Terminal, Unit, device_row    # noqa: E402
 from coif.route import Placed, RouteError, run, via_stack     # noqa: E402
-from coif.shapes import Rect, snap_down                       # noqa: E402
+from coif.shapes import Rect, bounding, snap_down             # noqa: E402
 
 from netlist import PORTS                                     # noqa: E402
 
@@ -30,9 +30,8 @@ MARGIN = {"met1": 160, "met2": 185, "met3": 170, "met4": 165}
 POWER_WIDTH = 1500
 # as wide as a via2 pad, so that pads on one trunk leave no notch
 TRUNK_WIDTH = 340
-TAB = 900
-TAB_STEP = 500
 CAP_TAB = 2800
+AROUND = 20000
 # other met3 keeps capm.11 (1.34 um) from a MiM and capm.2b (1.2 um) from its plate
 CAP_SPACE = 1400
 
@@ -59,42 +58,28 @@ def row(name, kind, size, fingers, body, sources):
     return cell
 
 
-def resistors(name, size, order, ends, body="vss"):
+def resistors(name, size, order, ends, body="vss", ends_at="bottom"):
     """A unit-resistor array whose resistors run between the nets in ends
-    (letter: (first net, last net)). Each free head gets a met1 tab over its
-    own body, clear of the link tracks on the heads, where the trunk lands."""
+    (letter: (first net, last net)); each net's met2 line past the heads is
+    its terminal, and the bodies are kept clear of every trunk"""
     w, l = nm(size["w"]), nm(size["l"])
-    cell = resistor_array(name, w, l, order, body=body, sparse_ring=True)
-    terminals = []
-    depth = {True: 0, False: 0}
-    middle = cell.bbox(["poly"]).cy
-    for pin in sorted(cell.pins, key=lambda pin: pin.rect.cx):
-        if pin.name == body:
-            terminals.append(Terminal(body, "met1", pin.rect, stretch=True))
-            continue
-        # tabs of one side reach to different depths, so their met2 runs to
-        # the trunks pass each other
-        head = pin.rect
-        top = head.cy > middle
-        reach = TAB + depth[top] * TAB_STEP
-        depth[top] += 1
-        width = max(head.width, 320)
-        x0 = snap_down(head.cx - width / 2)
-        edge = head.y0 if top else head.y1
-        tab = Rect(x0, edge - reach if top else edge, x0 + width, edge if top else edge + reach)
-        cell.add("met1", tab)
-        y = tab.y0 + 200 if top else tab.y1 - 200
-        terminals.append(Terminal(pin.name, "met1", tab, stretch=True, y=y, tab=True))
-    cell.terminals = terminals
-    cell.nets = {f"{letter}{end}": net for letter, pair in ends.items()
-                 for end, net in zip("pn", pair)}
-    cell.nets[body] = body
+    cell = resistor_array(name, w, l, order, body=body, sparse_ring=True, ends=ends,
+                          ends_at=ends_at)
+    # the body through the ring's top side, which the rows above reach
+    # without passing the bodies
+    cell.terminals = [Terminal(pin.name, pin.layer, pin.rect, stretch=True)
+                      for pin in cell.pins if pin.name != body]
+    cell.terminals.append(Terminal(body, "met1", cell.ring.sides["top"], stretch=True))
+    cell.nets = {net: net for net in cell.ports}
+    cell.bodies = bounding(cell.layer("poly_res"))
     return cell
 
 
-def capacitor(name, size):
+def capacitor(name, size, flip=False):
     """Cc of one half: top plate (the gate side) on met4 with a tab past the
-    met3 bottom plate where a via3 can land, bottom plate (the output) met3"""
+    met3 bottom plate where a via3 can land, bottom plate (the output) met3.
+    The tab is at the left and the bottom plate's terminal at the right, or
+    the other way round with flip, so that the two halves mirror each other."""
     w, l = nm(size["w"]), nm(size["l"])
     side = int(round(size["count"] ** 0.5))
     if side * side != size["count"]:
@@ -111,7 +96,18 @@ def capacitor(name, size):
                       Terminal("bottom", "met3", bottom, y=bottom.y0 + 200)]
     cell.nets = {}
     cell.blockage = plate
+    if flip:
+        cell.shapes = [(layer, mirror_x(rect)) for layer, rect in cell.shapes]
+        for pin in cell.pins:
+            pin.rect = mirror_x(pin.rect)
+        cell.terminals = [Terminal(terminal.net, terminal.layer, mirror_x(terminal.rect),
+                                   terminal.stretch, terminal.y) for terminal in cell.terminals]
+        cell.blockage = mirror_x(plate)
     return cell
+
+
+def mirror_x(rect):
+    return Rect(-rect.x1, rect.y0, -rect.x0, rect.y1)
 
 
 def interleave(counts):
@@ -215,14 +211,6 @@ def trunk(cell, x, terminals, width):
     for terminal in terminals:
         y = via_y(terminal)
         rect = terminal.rect
-        if terminal.tab:
-            # a tab: up to met2 on it, then along its y to the trunk
-            cx = snap_down(rect.cx)
-            via_stack(cell, cx, y, "met1", "met2")
-            run(cell, "met2", (cx, y), (x, y))
-            via_stack(cell, x, y, "met2", "met3")
-            ys.append(y)
-            continue
         margin = MARGIN[terminal.layer]
         if not rect.x0 + margin <= x <= rect.x1 - margin:
             if not terminal.stretch:
@@ -251,8 +239,16 @@ def route(cell, placed, extra=(), widths=None, blockages=(), x_range=None):
     for terminal in extra:
         nets.setdefault(terminal.net, []).append(terminal)
     widths = widths or {}
+    # no trunk crosses a resistor body, so a trunk that must pass an array
+    # goes round its end, past the widest row where need be
+    blockages = list(blockages)
+    for item in placed:
+        bodies = getattr(item.child, "bodies", None)
+        if bodies is not None:
+            band = bodies.moved(item.dx, item.dy)
+            blockages.append((band.x0, band.x1, band.y0, band.y1, None))
     box = cell.bbox()
-    x_range = x_range or (box.x0, box.x1)
+    x_range = x_range or (box.x0 - AROUND, box.x1 + AROUND)
     xs = tracks(nets, widths, blockages, x_range)
     return {net: trunk(cell, xs[net], nets[net], widths.get(net, TRUNK_WIDTH)) for net in sorted(nets)}
 
@@ -499,23 +495,23 @@ def amp(sizes):
                 groups(halves(count, "p" if index % 2 == 0 else "n"), specs), "vss",
                 {"msinkp": "nsp", "msinkn": "nsn"}), f"xsk{index}")
 
+    # ibias mirror, above the sink degeneration so that vss ends there
+    add(row("amp_ibias", "nfet", halved(devices["mbs"]),
+            split_pair(("mbs", "ibias", "ibias", "nbs"), ("mb2", "vbp", "ibias", "nb2")), "vss",
+            {"mbs": "nbs", "mb2": "nb2"}), "xib")
+
     # sink degeneration: six strings of four a half, interleaved
     strings = res["rsink"]["parallel"]
     letters = "abcdefghijkl"[:2 * strings]
     base = "".join(p + n for p, n in zip(letters[:strings], letters[strings:]))
     order = (base + base[::-1]) * (res["rsink"]["series"] // 2)
     ends = {letter: ("nsp" if index < strings else "nsn", "vss") for index, letter in enumerate(letters)}
-    add(resistors("amp_rsink", res["rsink"], order, ends), "xrs")
-
-    # ibias mirror
-    add(row("amp_ibias", "nfet", halved(devices["mbs"]),
-            split_pair(("mbs", "ibias", "ibias", "nbs"), ("mb2", "vbp", "ibias", "nb2")), "vss",
-            {"mbs": "nbs", "mb2": "nb2"}), "xib")
+    add(resistors("amp_rsink", res["rsink"], order, ends, ends_at="top"), "xrs")
 
     # Cc of each half, side by side on top, and Rc under them
-    cap_p = capacitor("amp_ccp", sizes["capacitors"]["cc"])
+    cap_p = capacitor("amp_ccp", sizes["capacitors"]["cc"], flip=True)
     cap_n = capacitor("amp_ccn", sizes["capacitors"]["cc"])
-    rc = resistors("amp_rc", res["rc"], "abba", {"a": ("gp", "cp"), "b": ("gn", "cn")})
+    rc = resistors("amp_rc", res["rc"], "abba", {"a": ("cp", "gp"), "b": ("gn", "cn")})
     placed, bottom = stack(cell, [(rc, "xrcc", {})] + rows)
     top = max(item.box().y1 for item in placed) + ROW_GAP
     caps = []
@@ -600,11 +596,11 @@ def rnet(sizes):
     count = res["rsense"]["series"]
     sense = "ef" * (count // 2) + "e" + "g" * res["rsense_bottom"]["series"] + "f" + "ef" * (count // 2)
     narrow = resistors("rnet_sense", res["rsense"], sense,
-                       {"e": ("vop", "vs"), "f": ("vs", "von"), "g": ("vs", "vss")})
+                       {"e": ("vs", "vop"), "f": ("vs", "von"), "g": ("vs", "vss")})
     divider = interleave({"h": res["rdiv_top"]["series"], "j": res["rdiv_bottom"]["series"],
                           "i": res["rdiv_mid"]["series"]})
     divider = resistors("rnet_divider", res["rdiv_top"], divider,
-                        {"h": ("vdd", "vxref"), "i": ("vxref", "vcmref"), "j": ("vcmref", "vss")})
+                        {"h": ("vdd", "vxref"), "i": ("vxref", "vcmref"), "j": ("vss", "vcmref")})
     placed, _ = stack(cell, [(wide, "xw", {}), (divider, "xd", {}), (narrow, "xs", {})])
     trunks = route(cell, placed, widths={"vdd": POWER_WIDTH, "vss": POWER_WIDTH})
     label(cell, "sh_tia_rnet", trunks)

@@ -158,7 +158,7 @@ diffusion and the gate bars and runs the strips there:
 | `pair` | 0.42 um | da above, s and db below |
 | `mirror` | 0.42 um | the rail and ref above (ref outermost), out below |
 | `switch` | 0.42 um | in above, hold below |
-| `resistor_array` | 0.35 um (the kit's narrowest res_high_po), l at least 0.51 um | links on met2 over the heads; a head reaches down its unit on met1 to a track that lies past it |
+| `resistor_array` | 0.35 um (the kit's narrowest res_high_po), l at least 0.51 um | links on met2 tracks on the heads, and past the heads when more are needed than fit there; no metal crosses a body |
 
 `mirror(..., kind="pfet")` draws a PMOS mirror in an n-well ring, with ports
 ref, out and vdd.
@@ -190,9 +190,26 @@ so leave them out with `--only` while the cell has none.
 | Differential pair | `primitives.pair.pair` | ABBA order in groups of two fingers that share a drain, so that every group boundary is the common source; a dummy finger at each end, with its gate on the ring and both sides on the source |
 | Current mirror | `primitives.mirror.mirror` | 1:N with N even; each reference group of two fingers sits in the middle of N output groups, the block repeated; dummies at both ends; sources on the ring |
 | Single device | `primitives.mos.mos_in_ring` | a multi-finger nfet or pfet in its own ring |
-| Unit-resistor array | `primitives.resistors.resistor_array` | identical upright res_high_po units in a row in the order you give (for example `babbab`), a dummy unit at each end strapped to the ring; each resistor runs in series through its units on met2 tracks over the heads, from port NAMEp to NAMEn |
+| Unit-resistor array | `primitives.resistors.resistor_array` | identical upright res_high_po units in a row in the order you give (for example `babbab`), a dummy unit at each end strapped to the ring; each resistor runs in series through its units on met2 tracks at the heads, from port NAMEp to NAMEn, and no metal crosses a body |
 | MiM capacitor | `primitives.mim.mim_array` | columns x rows identical cap_mim_m3_1 units on one met3 bottom plate under one met4 top plate; the bottom plate is brought up to a met4 strip at the right |
 | Switch with half-size dummy | `primitives.switch.switch` | NMOS switch of two fingers between in and hold, and a dummy of one finger of the same size (exactly half the width) with both sides on hold and its gate on clkb |
+
+### Ends of a resistor array
+
+Every free end of a `resistor_array` is brought past the link tracks, so
+that a run can leave it sideways without meeting a link. By default each
+end is a port of its own (NAMEp at the first unit, NAMEn at the last), on a
+met2 line of its own. With `ends={"a": ("vip", "x"), "b": ("vin", "x")}`
+you name the nets of each resistor's two ends instead: the ends of one net
+share one met2 line, which is that net's pin, and an end on the body net is
+strapped to the ring. A resistor with an even number of units starts and
+ends on the side `ends_at` ("bottom" or "top"), one with an odd number ends
+on the other side. A net with ends on both sides is refused; turn one
+resistor round in `ends` so that they meet on one side.
+
+Metal stays off the bodies of the array, except within 0.5 um of a body's
+end, where the head's contact meets it. `tests/test_resistor_bodies.py`
+reads that back from the GDS of arrays and of the built cells.
 
 ### Reference cells
 
