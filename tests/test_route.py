@@ -11,9 +11,10 @@ import pytest
 from coif.cell import Cell
 from coif.devices import Finger, mos_row
 from coif.primitives.row import Unit, device_row
-from coif.route import Placed, RouteError, connect, run, via_stack
+from coif.route import METALS, Placed, RouteError, connect, run, via_stack
 from coif.shapes import Rect
 from coif.tech import rule
+from tests.cases.route_cases import stacked_devices
 
 PAD = Rect(0, 0, 400, 400)
 CUT_ROW = dict(kind="nfet", w=1000, l=500, body="vss", sources={"a": "sa", "b": "sb"},
@@ -27,12 +28,23 @@ def pinned(name, layer):
     return cell
 
 
-def two_pins(dx=0, dy=3000):
-    """A met1 pin at the origin and a met2 pin at (dx, dy)"""
+def two_pins(dx=0, dy=3000, nets=("n", "n")):
+    """A met1 pin at the origin and a met2 pin at (dx, dy), on the parent's
+    nets"""
     top = Cell("top")
-    low = Placed(top, pinned("low", "met1"), 0, 0, "low", {})
-    high = Placed(top, pinned("high", "met2"), dx, dy, "high", {})
+    low = Placed(top, pinned("low", "met1"), 0, 0, "low", {"p": nets[0]})
+    high = Placed(top, pinned("high", "met2"), dx, dy, "high", {"p": nets[1]})
     return top, low, high
+
+
+def refused(top, *args, match, **keywords):
+    """Call connect, expect a RouteError matching match and nothing drawn"""
+    before = list(top.shapes)
+    with pytest.raises(RouteError, match=match) as caught:
+        connect(top, *args, **keywords)
+    print(f"refused: {caught.value}")
+    assert top.shapes == before
+    return str(caught.value)
 
 
 def by_layer(cell):
@@ -119,6 +131,98 @@ def test_connect_between_pins_sharing_no_span_is_refused():
     top, low, high = two_pins(dx=1000)
     with pytest.raises(RouteError, match="share no x or y span"):
         connect(top, (low, "p"), (high, "p"), "met3")
+
+
+# refused runs
+
+@pytest.mark.parametrize("layer", ["met1", "met3"])
+def test_run_of_no_length_is_refused(layer):
+    with pytest.raises(RouteError, match=rf"on {layer} from \(1000, 1000\).*no length"):
+        run(Cell("point"), layer, (1000, 1000), (1000, 1000))
+
+
+def test_connect_of_two_pins_at_one_point_is_refused():
+    top, low, high = two_pins(dy=0)
+    refused(top, (low, "p"), (high, "p"), "met3", match="p of low and p of high.*met3.*no length")
+
+
+def test_connect_of_a_pin_to_itself_is_refused():
+    top, low, _ = two_pins()
+    refused(top, (low, "p"), (low, "p"), "met3", match="p of low to itself")
+
+
+@pytest.mark.parametrize("layer, width", [("met3", 100)] +
+                         [(layer, rule(f"{layer}.1") - 5) for layer in METALS])
+def test_run_under_the_least_width_is_refused(layer, width):
+    with pytest.raises(RouteError, match=rf"width = {width} nm is under {layer}\.1"):
+        run(Cell("narrow"), layer, (0, 0), (5000, 0), width=width)
+
+
+@pytest.mark.parametrize("layer", METALS)
+def test_run_at_the_least_width_is_drawn(layer):
+    drawn = run(Cell("least"), layer, (0, 0), (5000, 0), width=rule(f"{layer}.1"))
+    print(f"{layer}: {drawn.tuple()}")
+    assert drawn.height == rule(f"{layer}.1")
+
+
+@pytest.mark.parametrize("width", [-300, 0])
+def test_run_of_no_positive_width_is_refused(width):
+    with pytest.raises(RouteError, match=rf"width = {width} nm"):
+        run(Cell("negative"), "met3", (0, 0), (5000, 0), width=width)
+
+
+def test_connect_of_negative_width_is_refused():
+    top, low, high = two_pins()
+    refused(top, (low, "p"), (high, "p"), "met3", width=-1000, match="width = -1000 nm")
+
+
+def test_run_off_the_grid_names_the_width():
+    with pytest.raises(ValueError, match="width = 303 is off the 5 nm grid"):
+        run(Cell("odd"), "met3", (0, 0), (5000, 0), width=303)
+
+
+@pytest.mark.parametrize("dx, dy, name", [(1002, 0, "dx"), (0, 1002, "dy")])
+def test_placing_off_the_grid_names_the_offset(dx, dy, name):
+    with pytest.raises(ValueError, match=f"{name} = 1002 is off the 5 nm grid"):
+        Placed(Cell("top"), pinned("low", "met1"), dx, dy, "low", {})
+
+
+# nets of a connect
+
+def test_run_across_strips_of_other_nets_is_refused():
+    top, xa, xb = stacked_devices()
+    message = refused(top, (xa, "g"), (xb, "g"), "met2", match="g of xa to g of xb on met2")
+    assert "db" in message and "sb" in message
+
+
+def test_pins_of_two_nets_are_not_joined():
+    top, low, high = two_pins(nets=("na", "nb"))
+    refused(top, (low, "p"), (high, "p"), "met3", match="na.*nb")
+
+
+def test_run_over_a_pad_of_another_net_is_refused():
+    top, low, high = two_pins(dy=6000)
+    other = Placed(top, pinned("other", "met2"), 0, 3000, "other", {"p": "m"})
+    layer, pin = other.pin("p")
+    via_stack(top, pin.cx, pin.cy, layer, "met3")
+    refused(top, (low, "p"), (high, "p"), "met3", match="p of low to p of high on met3.* m\b")
+
+
+@pytest.mark.parametrize("gap, drawn", [(0, False), (5, True)], ids=["abutting", "5nm_apart"])
+def test_run_beside_a_shape_of_no_net(gap, drawn):
+    top, low, high = two_pins()
+    # the run on met3 spans x 50 to 350
+    top.add("met3", Rect(350 + gap, 1000, 650 + gap, 1300))
+    if drawn:
+        assert connect(top, (low, "p"), (high, "p"), "met3") == Rect(50, 50, 350, 3350)
+    else:
+        refused(top, (low, "p"), (high, "p"), "met3", match="a shape of no pin's net")
+
+
+def test_second_run_over_its_own_net_is_drawn():
+    top, low, high = two_pins()
+    first = connect(top, (low, "p"), (high, "p"), "met3")
+    assert connect(top, (high, "p"), (low, "p"), "met3") == first
 
 
 # diffusion cuts

@@ -3,10 +3,13 @@
 from coif.cell import Cell
 from coif.devices import Finger, mos_row, strips
 from coif.primitives.pair import pair
+from coif.route import via_stack
+from coif.shapes import Rect
 
 
-def labelled_row(name, order):
-    """One row of two-finger groups in the given device order (a or b)."""
+def striped_row(name, order, nets):
+    """One row of two-finger groups in the given device order (a or b), with
+    a met2 strip for each of nets."""
     cell = Cell(name)
     fingers = [Finger(device, "g", "n") for device in order for _ in range(2)]
     diffs = ["s"]
@@ -14,9 +17,46 @@ def labelled_row(name, order):
         diffs += ["d" + device, "s"]
     row = mos_row(cell, "nfet", 2000, 500, fingers, diffs, "vss",
                   sources={"a": "s", "b": "s"})
+    return cell, strips(cell, row, list(nets))
+
+
+def labelled_row(name, order, nets=("da", "db"), layer="met2"):
+    """The striped row with each of nets labelled on layer; a label above
+    met2 sits on the top pad of a via stack in the middle of its strip."""
+    cell, wires = striped_row(name, order, nets)
+    for net in nets:
+        wire = wires[net]
+        if layer != "met2":
+            wire = via_stack(cell, wire.cx, wire.cy, "met2", layer)[layer]
+        cell.pin(net, "inout", layer, wire)
+    return cell
+
+
+def stray_label(name, net, drawn):
+    """The abba row with net labelled on met3 beside the row, on a met3
+    patch of its own if drawn, else on no shape at all."""
+    cell, wires = striped_row(name, ["a", "b", "b", "a"], ("da", "db"))
+    for other in ("da", "db"):
+        if other != net:
+            cell.pin(other, "inout", "met2", wires[other])
+    box = cell.bbox()
+    patch = Rect(box.x1 + 1000, box.y0, box.x1 + 2000, box.y0 + 1000)
+    if drawn:
+        cell.add("met3", patch)
+    cell.pin(net, "inout", "met3", patch)
+    return cell
+
+
+def bridged_row(name):
+    """Three fingers on s, da, db, s: the middle gate has da on one side and
+    db on the other, so it belongs to both devices."""
+    cell = Cell(name)
+    fingers = [Finger(device, "g", "n") for device in ("a", "x", "b")]
+    row = mos_row(cell, "nfet", 2000, 500, fingers, ["s", "da", "db", "s"], "vss",
+                  sources={"a": "s", "x": "db", "b": "s"})
     wires = strips(cell, row, ["da", "db"])
-    cell.pin("da", "inout", "met2", wires["da"])
-    cell.pin("db", "inout", "met2", wires["db"])
+    for net in ("da", "db"):
+        cell.pin(net, "inout", "met2", wires[net])
     return cell
 
 
