@@ -59,6 +59,7 @@ class Cell:
         self.pins = []
         self.ports = []
         self.prefixes = set()
+        self.placed = []
 
     # geometry
     def add(self, layer, rect):

@@ -13,8 +13,9 @@ def snap_down(value):
     return (int(value // 1) // GRID) * GRID
 
 
-def whole(value, name, least=None):
-    """An int from an int, an integral float or a numpy integer; sizes are in nm"""
+def whole(value, name, least=None, on_grid=False):
+    """An int from an int, an integral float or a numpy integer; sizes are in nm,
+    and with on_grid a multiple of the manufacturing grid"""
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise ValueError(f"{name} = {value!r} is not a number")
     if isinstance(value, numbers.Integral):
@@ -25,6 +26,8 @@ def whole(value, name, least=None):
         raise ValueError(f"{name} = {value!r} is not a whole number (sizes are integers in nm)")
     if least is not None and value < least:
         raise ValueError(f"{name} = {value} is under {least}")
+    if on_grid and value % GRID:
+        raise ValueError(f"{name} = {value} is off the {GRID} nm grid")
     return value
 
 

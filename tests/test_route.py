@@ -205,7 +205,7 @@ def test_run_over_a_pad_of_another_net_is_refused():
     other = Placed(top, pinned("other", "met2"), 0, 3000, "other", {"p": "m"})
     layer, pin = other.pin("p")
     via_stack(top, pin.cx, pin.cy, layer, "met3")
-    refused(top, (low, "p"), (high, "p"), "met3", match="p of low to p of high on met3.* m\b")
+    refused(top, (low, "p"), (high, "p"), "met3", match="p of low to p of high on met3: the run touches m on met3")
 
 
 @pytest.mark.parametrize("gap, drawn", [(0, False), (5, True)], ids=["abutting", "5nm_apart"])
@@ -223,6 +223,20 @@ def test_second_run_over_its_own_net_is_drawn():
     top, low, high = two_pins()
     first = connect(top, (low, "p"), (high, "p"), "met3")
     assert connect(top, (high, "p"), (low, "p"), "met3") == first
+
+
+def test_run_on_met4_over_a_mim_top_plate_is_drawn():
+    top, low, high = two_pins(dx=0, dy=8000)
+    plate = Cell("plate")
+    plate.add("met3", Rect(0, 0, 3000, 3000))
+    plate.add("capm", Rect(500, 500, 2500, 2500))
+    plate.add("via3", Rect(1400, 1400, 1600, 1600))
+    plate.add("met4", Rect(1000, 1000, 2000, 2000))
+    plate.pin("bottom", "inout", "met3", Rect(0, 0, 3000, 3000))
+    plate.pin("top", "inout", "met4", Rect(1000, 1000, 2000, 2000))
+    # the run on met4 at x = 200 crosses the top plate's met4, which is on net n
+    Placed(top, plate, -1300, 2500, "cap", {"top": "n", "bottom": "other"})
+    assert connect(top, (low, "p"), (high, "p"), "met4") == Rect(50, 50, 350, 8350)
 
 
 # diffusion cuts

@@ -33,16 +33,25 @@ def gates_by_terminal(nets):
     return gates
 
 
-def centroid(gates, net):
-    """Area-weighted centroid (exact, in nm) of the gates of one device,
-    which is every gate with net on a diffusion side."""
+def members(nets, gates, net):
+    """Indices of the gates of one device, which is every gate with net on a
+    diffusion side"""
+    found = {index for index, (_, _, terminals) in enumerate(gates) if net in terminals}
+    if found:
+        return found
+    for text, layer, (x, y), _ in nets.every_label:
+        if text == net:
+            raise LayoutError(f"label {net} on {layer} at ({x:.0f}, {y:.0f}) nm was not reached "
+                              f"from the diffusion of any gate")
+    raise LayoutError(f"no gate area has a diffusion on net {net}")
+
+
+def centroid(gates, indices):
+    """Area-weighted centroid (exact, in nm) and area of the given gates"""
     area2 = mx = my = 0
-    for points, _, terminals in gates:
-        if net in terminals:
-            a, x, y = moments(points)
-            area2, mx, my = area2 + a, mx + x, my + y
-    if area2 == 0:
-        raise LayoutError(f"no gate area has a diffusion on net {net}")
+    for index in indices:
+        a, x, y = moments(gates[index][0])
+        area2, mx, my = area2 + a, mx + x, my + y
     return Fraction(mx, 3 * area2), Fraction(my, 3 * area2), Fraction(abs(area2), 2)
 
 
@@ -52,8 +61,15 @@ def check(path, first, second):
         raise ValueError(f"net {first} twice: name the drains of two different devices")
     nets = Nets(read_top(path))
     gates = gates_by_terminal(nets)
-    a = centroid(gates, first)
-    b = centroid(gates, second)
+    devices = [members(nets, gates, net) for net in (first, second)]
+
+    # refuse two devices with a gate in common (a common source, or one gate between both drains)
+    shared = len(devices[0] & devices[1])
+    if shared:
+        raise ValueError(f"{first} and {second} share {shared} gate{'s' if shared > 1 else ''}: "
+                         f"name the drains of two devices that have no gate in common")
+
+    a, b = (centroid(gates, indices) for indices in devices)
     where = (f"{first} at ({float(a[0]):.1f}, {float(a[1]):.1f}) nm over {float(a[2]):.0f} nm2, "
              f"{second} at ({float(b[0]):.1f}, {float(b[1]):.1f}) nm over {float(b[2]):.0f} nm2")
     if a[:2] == b[:2]:

@@ -6,13 +6,18 @@ import gdstk
 
 from ..tech import LAYERS, LABEL, PIN
 
-# conductor below, cut, conductor above
+# Conductor below, cut, conductor above. A cut joins only the first
+# conductor below that holds it, so that a via3 on a MiM top plate lands on
+# capm and not on the met3 plate under it.
 STACK = [
     ("sd", "licon", "li"),
     ("poly", "licon", "li"),
     ("tap", "licon", "li"),
     ("li", "mcon", "met1"),
     ("met1", "via", "met2"),
+    ("met2", "via2", "met3"),
+    ("capm", "via3", "met4"),
+    ("met3", "via3", "met4"),
 ]
 
 
@@ -79,23 +84,33 @@ class Nets:
         self.shapes["poly"] = poly
         self.shapes["sd"] = gdstk.boolean(diff, poly, "not") if diff else []
         self.shapes["gate"] = gdstk.boolean(diff, poly, "and") if diff and poly else []
-        for name in ("tap", "li", "met1", "met2"):
+        for name in ("tap", "li", "met1", "met2", "met3", "capm", "met4"):
             self.shapes[name] = merged(cell, name)
         self.parent = {}
+        cuts = {cut: merged(cell, cut) for _, cut, _ in STACK}
+        landed = set()
         for lower, cut, upper in STACK:
-            for polygon in merged(cell, cut):
+            for number, polygon in enumerate(cuts[cut]):
                 point = center(polygon)
                 below = containing(point, self.shapes[lower])
+                if below is None or (cut, number) in landed:
+                    continue
+                landed.add((cut, number))
                 above = containing(point, self.shapes[upper])
-                if below is not None and above is not None:
+                if above is not None:
                     self._join((lower, below), (upper, above))
+
+        # labels, with the shape each lies on (None where it lies on none)
         self.labels = {}
+        self.every_label = []
         for label in cell.labels:
             for layer, key in list(LABEL.items()) + list(PIN.items()):
                 if (label.layer, label.texttype) == key and layer in self.shapes:
                     index = containing(label.origin, self.shapes[layer])
-                    if index is not None:
-                        self.labels.setdefault(self._root((layer, index)), set()).add(label.text)
+                    node = None if index is None else self._root((layer, index))
+                    self.every_label.append((label.text, layer, tuple(label.origin), node))
+                    if node is not None:
+                        self.labels.setdefault(node, set()).add(label.text)
 
     def _root(self, node):
         while self.parent.get(node, node) != node:

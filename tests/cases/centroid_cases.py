@@ -21,13 +21,15 @@ def striped_row(name, order, nets):
 
 
 def labelled_row(name, order, nets=("da", "db"), layer="met2"):
-    """The striped row with each of nets labelled on layer; a label above
-    met2 sits on the top pad of a via stack in the middle of its strip."""
+    """The striped row with each of nets labelled on layer. A label above
+    met2 sits on the top pad of a via stack on its strip, each net's stack
+    at its own x so that the pads of neighbouring strips stay apart."""
     cell, wires = striped_row(name, order, nets)
-    for net in nets:
+    for number, net in enumerate(nets):
         wire = wires[net]
         if layer != "met2":
-            wire = via_stack(cell, wire.cx, wire.cy, "met2", layer)[layer]
+            x = wire.x0 + (number + 1) * wire.width // (len(nets) + 1)
+            wire = via_stack(cell, x, wire.cy, "met2", layer)[layer]
         cell.pin(net, "inout", layer, wire)
     return cell
 

@@ -138,12 +138,26 @@ sides, each marked where it may be stretched along its own metal.
 |---|---|
 | `Placed(parent, child, dx, dy, prefix, nets)` | places a child and finds its pins (`pin(name)`) and terminals by the parent's nets |
 | `via_stack(cell, x, y, low, high)` | cuts and pads from metal low up to metal high |
-| `run(cell, layer, start, end)` | a horizontal or vertical run |
-| `connect(cell, (placed, pin), (placed, pin), layer)` | one straight run on layer between two pins that share an x or y span, with a via stack at each end |
+| `run(cell, layer, start, end, width)` | a horizontal or vertical run |
+| `connect(cell, (placed, pin), (placed, pin), layer, width)` | one straight run on layer between two pins of one net that share an x or y span, with a via stack at each end |
 
-A run onto a pin that does not exist raises `RouteError` with the pins the
-cell has. There is no autorouter: `blocks/sh_tia/layout.py` gives every net
-one vertical met3 trunk and joins each terminal to it straight.
+`run` refuses a run of no length, and a width that is not positive, is off
+the 5 nm grid or is under the layer's least width (`met1.1` to `met4.1`).
+`Placed` refuses an offset off the grid. Each error names the argument, the
+points or the rule.
+
+`connect` also refuses a pin joined to itself, two pins that map to
+different nets of the parent, and a run or via pad that would touch metal
+of another net or of no net. Nets are found from the pins and terminals of
+everything placed with `Placed`, followed through li, met1 to met4 and the
+cuts between them (a via3 on a MiM top plate lands on capm). The message
+names both pins, the layer and the other net, and a refused `connect`
+draws nothing. A run onto a pin that does not exist raises `RouteError`
+with the pins the cell has.
+
+There is no autorouter: `blocks/sh_tia/layout.py` gives every net one
+vertical met3 trunk and joins each terminal to it straight, with `run` and
+`via_stack`, so the net check of `connect` does not cover its trunks.
 
 ### Narrow devices
 
@@ -258,11 +272,16 @@ python3 -m coif.checks.centroid build/coif/coif_pair.gds da db
 make check-centroid
 ```
 
-It fails on a missing or unreadable GDS. `make check-centroid` also runs it on
-every matched group of the sh_tia sub-cells: `blocks/sh_tia/layout.py`
-writes each group's rows as placed, with the two nets under test labelled,
-into `build/sh_tia/layout/matched/`, and lists the checks in `checks.txt`
-there. The planted fault
+A device is every gate with the named net on a diffusion side. Labels on
+li and met1 to met4 are followed down through their cuts to the
+diffusion. The check fails on a missing or unreadable GDS, on a label that
+reaches no gate's diffusion, and on two nets that share a gate (a drain and
+the common source, for example), because their devices would overlap.
+
+`make check-centroid` also runs it on every matched group of the sh_tia
+sub-cells: `blocks/sh_tia/layout.py` writes each group's rows as placed,
+with the two nets under test labelled, into `build/sh_tia/layout/matched/`,
+and lists the checks in `checks.txt` there. The planted fault
 `tests/faults/pair_centroid_shift.patch` moves one A group of the pair by one
 group pitch; `signoff run` applies it to a copy and expects the centroid test
 to fail.
