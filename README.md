@@ -319,7 +319,7 @@ vdd/2 on whole microseconds.
 
 | Bench | Figure | Row |
 |---|---|---|
-| `thd.sp` | `thd_hold_db`: full-scale sine at 7/64 MHz, 1.2 Vppd out, the held output sampled 450 ns after each of 64 hold edges (after two periods of settling), FFT by `benches/measure/thd.py`, checked against the sine fit of `benches/measure/sinefit.py` | thd_hold, and thd_hold_1v5 at 1.5 V (stretch) |
+| `thd.sp` | `thd_hold_db`: full-scale sine at 7/64 MHz (`--at cycles=C` gives C/64 MHz), 1.2 Vppd out, the held output sampled 450 ns after each of 64 hold edges (after two periods of settling), FFT by `benches/measure/thd.py`, checked against the sine fit of `benches/measure/sinefit.py` | thd_hold, and thd_hold_1v5 at 1.5 V (stretch) |
 | `settle.sp` | `settle_ns`: held at -FS, input to +FS during the hold, from the track edge to the last exit from a 0.1 % band around the final value | settling |
 | `loop_dm.sp` | `pm_deg`: differential loop broken between the amplifier outputs and the R1 taps, Tian's (Middlebrook's) double injection | pm_dm |
 | `loop_cm.sp` | `pm_deg`: CMFB loop broken on vcntl | pm_cm |
@@ -328,11 +328,15 @@ vdd/2 on whole microseconds.
 | `pedestal.sp` | `error_mv`: held output 100 ns after the third hold edge with zero input | pedestal_offset (40 mismatch samples), pedestal_corners |
 | `isolation.sp` | `isolation_mv`: larger change of the held output from 10 ns before to 400 ns after a full-scale input step during the hold, both directions | hold_isolation (the project's row) |
 
-thd.py stops with an error on a record that it cannot read whole (a
-missing file, a garbled line, a count other than the one in its header, a
-value that is not a number, a count that puts the tone between bins), and
-when the FFT and the sine fit differ by more than 0.5 dB. The figures of
-the last runs are in `doc/sh_tia.md`.
+thd.py reads the tone from the record's header (`cycles = C`, which the
+deck writes), and the sine fit finds its own frequency, so the two methods
+are independent. thd.py stops with an error on a record that it cannot
+read whole (a missing file, a garbled line, a count other than the one in
+its header, a value that is not a number, a missing or garbled tone, a
+count that puts the tone between bins), when the largest bin above DC is
+not the tone's, when the fitted tone is more than 0.001 bin from the named
+one, and when the FFT and the sine fit differ by more than 0.5 dB. The
+figures of the last runs are in `doc/sh_tia.md`.
 
 ## Repository
 
