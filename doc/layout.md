@@ -34,9 +34,12 @@ Inside a row the metal is met1 and met2. Each diffusion net has a met2 strip
 along the row, each gate net a met2 line over its gate bars, and the ring is
 met1. Between rows every net has one vertical met3 trunk. Strips, gate lines
 and ring sides are carried along their own metal to the trunk, and a via
-stack joins them there. Resistor heads get a met1 tab over their own body,
-each reaching to a different depth, so that the met2 runs to the trunks pass
-each other clear of the links on the heads. Cc uses met3 and met4 only, and
+stack joins them there. The units of a resistor array are linked on
+their heads and beyond them, and every end of a resistor is brought out
+past the link tracks on a met2 line of its net, so that no metal crosses a
+resistor body except within 0.5 um of its ends, where the head's contact
+meets it; the trunks of the amplifier keep off the bodies as well. Cc uses
+met3 and met4 only, and
 no other net's met3 comes within 1.4 um of it (capm.11, capm.2b). The ports
 are labelled on their trunks in the order of the schematic's subcircuit.
 
@@ -85,7 +88,7 @@ From the top:
 
 | Rows | Why there |
 |---|---|
-| Cc of the p half (left) and of the n half (right) | the top plate (through Rc to G) is met4 and the bottom plate, the output, is met3; nothing else runs above them |
+| Cc of the p half (left) and of the n half (right), mirror images about the axis | the top plate (through Rc to G) is met4 and the bottom plate, the output, is met3; nothing else runs above them |
 | Rc | short runs from Rc to G and to the top plate |
 | M1, then S1 | G joins Rc, M1 and S1 within three rows, so that its trunks are short |
 | NMOS mirror on vbn | M2 shares its output with M1 |
@@ -108,21 +111,24 @@ top, the reference divider, and the sense strings.
 
 ## Figures
 
-The figures below come from the CI run of commit fddc168 on a fresh clone,
-on two cores, on 2026-12-24, except where a line names another run.
+The figures below come from the CI run of commit f8dcb30 on a fresh clone,
+on two cores, on 2026-12-24 (1,568 s for the whole of `.ci/run`), except
+where a line names another run.
 
 ### Sign-off of the sub-cells
 
 | Cell | DRC (KLayout and Magic) | LVS devices | Wiring capacitance | Area (um2) | Budget (um2) |
 |---|---|---|---|---|---|
-| sh_tia_amp | no violation | 692 (parallel ones as one) | 6,562 fF | 105,055 | about 6,300 plus the sinks' matching area |
+| sh_tia_amp | no violation | 692 (parallel ones as one) | 6,630 fF | 108,110 | about 6,300 plus the sinks' matching area |
 | sh_tia_cmfb | no violation | 7 | 49 fF | 452 | 600 |
-| sh_tia_rnet | no violation | 104 | 282 fF | 19,498 | 3,800 |
+| sh_tia_rnet | no violation | 104 | 270 fF | 20,395 | 3,800 |
 
 The budget column is the architecture's area budget for the parts in each
 cell, with rings and wiring (3,500 um2 for the whole block) not shared
 out. The amplifier misses its budget by far, and the resistor network by
-five times. The rows and arrays of the amplifier cover 35,700 um2 between
+five times. The amplifier grew by 3,055 um2 and the resistor network by
+897 um2 when the resistor ends were brought out past their link tracks and
+the trunks kept off the resistor bodies. The rows and arrays of the amplifier cover 35,700 um2 between
 them, a third of its bounding box: the floorplan is a single column as wide
 as its widest row (the servo load, 206 um), and most of the area is empty
 beside the narrow rows of the upper half. The resistor network stacks an
@@ -137,8 +143,8 @@ and capacitance) and break the loop between them.
 
 | Row | Limit | Corner | Extracted | Schematic | size.py |
 |---|---|---|---|---|---|
-| pm_dm | at least 55 deg | tt | 75.2 | 79.7 | 81.4 |
-| | | ss_125c_1v62 | 75.3 | 80.3 | 82.8 |
+| pm_dm | at least 55 deg | tt | 75.1 | 79.7 | 81.4 |
+| | | ss_125c_1v62 | 75.0 | 80.3 | 82.8 |
 | | | ff_m40c_1v98 | 73.0 | 77.8 | 79.0 |
 | pm_cm | at least 45 deg | tt | 85.7 | 86.0 | 88.4 |
 | | | ss_125c_1v62 | 85.9 | 86.1 | 88.2 |
@@ -146,12 +152,15 @@ and capacitance) and break the loop between them.
 
 The schematic column is from the CI run of commit cf267f9, before the
 layout. The differential crossover moves from 7.38, 5.54 and 10.0 MHz on
-the schematic to 6.94, 5.27 and 9.31 MHz on the extraction, and the phase
-margin falls by 4.5 to 5.0 deg. A lower crossover alone would raise the
+the schematic to 6.95, 5.29 and 9.32 MHz on the extraction, and the phase
+margin falls by 4.6 to 5.3 deg. A lower crossover alone would raise the
 margin, so the loss is phase added below the crossover. The extraction puts
-187 fF of wiring on each first-stage output D, whose trunk runs through the
-S1, S2, M12 and M4 rows, and 286 fF on each X, which move the poles of both nodes down. This reading comes from the wiring figures of the
-extracted netlist (`build/signoff/sh_tia/netlists/sh_tia_amp.spice`); no run took the two nodes' wiring out one at a time. The
+182 fF (dp) and 181 fF (dn) of wiring on the first-stage outputs D, whose
+trunks run through the S1, S2, M12 and M4 rows, and 283 fF (xp) and 286 fF
+(xn) on the X nodes, which move the poles of both nodes down. These are the sums of the capacitors on each net's pieces in the
+extracted netlist (`build/signoff/sh_tia/netlists/sh_tia_amp.spice`), read
+by a one-off script that is not committed; no run took the two nodes'
+wiring out one at a time. The
 CMFB loop changes by under 0.5 deg.
 
 ### Cc after extraction
@@ -160,16 +169,17 @@ CMFB loop changes by under 0.5 deg.
 
 | Half | MiM units | MiM model (pF) | Wiring, top to bottom (fF) | Total (pF) | sizes.json (pF) | Bottom plate to substrate (fF) | Top plate to ground (fF) |
 |---|---|---|---|---|---|---|---|
-| p | 4 | 1.0306 | 50.3 | 1.0809 | 1.031 | 17.4 | 7.5 |
-| n | 4 | 1.0306 | 50.2 | 1.0808 | 1.031 | 19.9 | 4.2 |
+| p | 4 | 1.0306 | 50.2 | 1.0808 | 1.031 | 21.1 | 6.6 |
+| n | 4 | 1.0306 | 50.2 | 1.0808 | 1.031 | 19.8 | 6.8 |
 
 The MiM part agrees with sizes.json to 0.05 %. The wiring between the plates
 is close to the 42.2 fF that the same extraction adds over the four units of
 the reference cell coif_mim1p, which `signoff/pending` lists as a reading
 of the tool (coif:spec:mim_cap); the other 8 fF were not traced. At the high and low passives the totals are 1.219 pF and
-0.952 pF a half. The bottom plates (the outputs) differ by 2.5 fF between
-the halves and the top plates by 3.3 fF; where the difference sits was not
-traced.
+0.952 pF a half. Since the two halves of Cc were drawn as mirror images
+(commit 39c2e3d) the wiring between the plates is the same in both; the
+bottom plates (the outputs) still differ by 1.3 fF between the halves and
+the top plates by 0.2 fF, and where that sits was not traced.
 
 ### Matched groups
 
@@ -178,23 +188,25 @@ drain net D carries S2 and its half-size dummy, three fingers of equal
 width a side, and three fingers a side cannot share a centroid in one row
 (dp at -638 nm, dn at 265 nm from the axis). `make check-rings` passes on
 all three sub-cells (36 rings in the amplifier, 3 in each of the others).
+These two were run on the fresh clone of that CI run after it ended.
 
 ### Coupling from the clocks into G
 
-The extraction couples ck1 to gp by 0.13 fF and to gn by 0.21 fF, and ck1b
-to gp by 0.13 fF and to gn by 0.40 fF. The
-difference between the halves, about 0.27 fF on ck1b, reaches the held
-output as a differential pedestal of about 0.27 fF x 1.8 V / 1.08 pF, near
-0.45 mV. The pedestal rows run on the schematic until the top cell is
+The extraction couples ck1 to gp by 0.19 fF and to gn by 0.28 fF, and ck1b
+to gp by 0.14 fF and to gn by 0.40 fF (sums of the coupling capacitors
+between the nets' pieces, read by a one-off script that is not committed).
+The difference between the halves, about 0.26 fF on ck1b, reaches the held
+output as a differential pedestal of about 0.26 fF x 1.8 V / 1.08 pF, near
+0.44 mV. The pedestal rows run on the schematic until the top cell is
 drawn, so this has not been simulated.
 
 ### Acceptance faults
 
 | Fault | Patch | Row | Figure on the extraction | Outcome |
 |---|---|---|---|---|
-| cc_open | Cc's bottom plate on a net of its own | pm_dm | -27.4 / -43.2 / -21.7 deg | caught |
-| rc_shorted | both ends of Rc on G, Cc's top plate on G | pm_dm | 63.7 / 63.5 / 62.0 deg | not caught (listed in `signoff/pending`) |
-| mirror_halved | M2 from 12 fingers to 6 | pm_dm | 68.6 / 67.9 / 67.2 deg | not caught (listed) |
+| cc_open | Cc's bottom plate on a net of its own | pm_dm | -28.1 / -43.3 / -22.5 deg | caught |
+| rc_shorted | both ends of Rc on G, Cc's top plate on G | pm_dm | 63.5 / 63.2 / 61.9 deg | not caught (listed in `signoff/pending`) |
+| mirror_halved | M2 from 12 fingers to 6 | pm_dm | 68.5 / 67.7 / 67.2 deg | not caught (listed) |
 | s1_stuck_closed | S1's gate on vdd | hold_drift (schematic) | 528 / 513 / 524 mV | caught |
 
 The corners are tt, ss_125c_1v62 and ff_m40c_1v98, and the figures are
