@@ -7,7 +7,7 @@ SOURCES := $(shell find coif -name '*.py')
 SH_TIA := blocks/sh_tia
 TOOLS := ngspice magic netgen klayout signoff
 
-.PHONY: all views deps tools test check-centroid check-rings sizes op benches full pictures clean
+.PHONY: all views deps tools test check-centroid check-rings check-coupling sizes op benches full pictures assembled clean
 
 all: views
 
@@ -57,6 +57,27 @@ full: views
 	signoff sim signoff/sh_tia.toml thd --at periods=256 --out $(BUILD)/signoff/full_thd
 	signoff sim signoff/sh_tia.toml pedestal --samples 200 --out $(BUILD)/signoff/full_pedestal
 
+# every sh_tia bench on the extracted sub-cells wired by the schematic's top
+# netlist, before the top cell exists: capacitance alone at the three
+# corners, wire resistance at tt (pedestal without the mismatch samples
+# there), each row beside the schematic; outside CI
+ASSEMBLED := $(BUILD)/assembled
+BENCHES := thd settle loop_dm loop_cm supply drift pedestal isolation
+# cores for each signoff sim of the assembly (default: signoff's own choice)
+JOBS ?=
+SIM := signoff sim $(if $(JOBS),-j $(JOBS))
+assembled: views
+	$(PYTHON) $(SH_TIA)/assembled.py prepare $(ASSEMBLED)
+	$(SIM) signoff/sh_tia.toml $(BENCHES) --schematic --out $(ASSEMBLED)/run_schematic
+	$(SIM) $(ASSEMBLED)/c.toml $(BENCHES) --out $(ASSEMBLED)/run_c
+	$(SIM) $(ASSEMBLED)/rc.toml $(BENCHES) --corner tt --samples 0 --out $(ASSEMBLED)/run_rc
+	$(PYTHON) $(SH_TIA)/assembled.py table $(ASSEMBLED) | tee $(ASSEMBLED)/table.txt
+
+# clock coupling into the quiet nets of the amplifier that the last
+# `signoff run signoff/sh_tia.toml` extracted, and the budget into vbn
+check-coupling:
+	$(PYTHON) $(SH_TIA)/coupling.py $(BUILD)/signoff/sh_tia/netlists/sh_tia_amp.spice
+
 # draw a picture of each sh_tia layout
 pictures: views
 	$(PYTHON) $(SH_TIA)/picture.py $(BUILD)/sh_tia/layout/sh_tia_amp.gds \
@@ -87,7 +108,8 @@ test: views tools
 	  { echo "missing: pytest for $(PYTHON)"; exit 1; }
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+	  echo "signoff run $$config"; signoff run $$config || status=1; done; \
+	  echo "make check-coupling"; $(MAKE) --no-print-directory check-coupling || status=1; exit $$status
 
 clean:
 	rm -rf $(BUILD)

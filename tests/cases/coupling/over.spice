@@ -1,0 +1,13 @@
+* clocks into vbn 1.01 fF in all; a test input for blocks/sh_tia/coupling.py
+.subckt sh_tia_amp vdd vss trk vbn
+X0 trk trk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 trkb trkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X2 dl1 dl1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X3 ck1 ck1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X4 ck1b ck1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X5 ck2 ck2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X6 ck2b ck2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X9 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+C0 ck2 vbn 0.51f
+C1 ck1b__2 vbn 5e-16
+.ends sh_tia_amp
