@@ -134,6 +134,17 @@ def test_a_clock_trunk_keeps_well_away_from_a_held_node():
     assert abs(xs["gp"] - xs["ck1"]) >= 2 * 185 + layout.APART
 
 
+@pytest.mark.parametrize("quiet", ["dp", "xn", "xsp", "vbn", "cn"])
+def test_a_clock_trunk_keeps_well_away_from_every_quiet_net(quiet):
+    # D, X, xs and the Cc plates (architecture, Floorplan) and vbn (the drift trace)
+    for clock in ("ck2", "trkb"):
+        nets = {quiet: [strip(quiet, 0, 20000, 0), strip(quiet, 0, 20000, 8000)],
+                clock: [strip(clock, 0, 20000, 2000), strip(clock, 0, 20000, 6000)]}
+        xs = layout.tracks(nets, {}, [], (0, 20000))
+        print(f"{quiet} at {xs[quiet]}, {clock} at {xs[clock]}")
+        assert abs(xs[quiet] - xs[clock]) >= 2 * 185 + layout.APART
+
+
 def test_a_trunk_never_enters_a_blockage_of_another_net():
     nets = {"a": [strip("a", 0, 20000, 0, stretch=False), strip("a", 0, 20000, 4000, stretch=False)]}
     blockage = (0, 15000, -1000, 5000, "b")
