@@ -22,7 +22,11 @@ HERE = Path(__file__).resolve().parent
 ROW_GAP = 2000
 TRACK_SPACE = 300
 TRACK_STEP = 100
-HELD = {"gp", "gn", "cp", "cn"}
+# nets that a clock edge must not reach except through the switches: the
+# held gates and Cc top plates, D, X and xs of both halves (architecture,
+# Floorplan), and vbn, the gate line of the NMOS mirror, which the drift
+# trace found (doc/layout.md, Drift on the assembly)
+QUIET = {"gp", "gn", "cp", "cn", "dp", "dn", "xp", "xn", "xsp", "xsn", "vbn"}
 CLOCKS = {"trk", "trkb", "dl1", "ck1", "ck1b", "ck2", "ck2b"}
 APART = 3000
 # half the pad that a trunk's via puts on a terminal of each metal
@@ -158,8 +162,8 @@ def via_y(terminal):
 
 
 def clearance(net, other):
-    """Trunk spacing: the held gate and plate nets keep well away from clocks"""
-    if {net, other} & HELD and {net, other} & CLOCKS:
+    """Trunk spacing: the quiet nets keep well away from clocks"""
+    if {net, other} & QUIET and {net, other} & CLOCKS:
         return APART
     return TRACK_SPACE
 
