@@ -7,7 +7,7 @@ SOURCES := $(shell find coif -name '*.py')
 SH_TIA := blocks/sh_tia
 TOOLS := ngspice magic netgen klayout signoff
 
-.PHONY: all views deps tools test check-centroid check-rings check-coupling sizes op benches full pictures assembled clean
+.PHONY: all views deps tools test check-centroid check-rings check-coupling sizes op benches full pictures assembled trace clean
 
 all: views
 
@@ -72,6 +72,27 @@ assembled: views
 	$(SIM) $(ASSEMBLED)/c.toml $(BENCHES) --out $(ASSEMBLED)/run_c
 	$(SIM) $(ASSEMBLED)/rc.toml $(BENCHES) --corner tt --samples 0 --out $(ASSEMBLED)/run_rc
 	$(PYTHON) $(SH_TIA)/assembled.py table $(ASSEMBLED) | tee $(ASSEMBLED)/table.txt
+
+# the drift trace: after `make assembled` (or its prepare step), one drift
+# run at ff_m40c_1v98 on the capacitance-only assembly for each group, with
+# the extracted capacitance of that group's nets taken out of the amplifier
+# (A:B, only the capacitors between A and B); about a core-minute a group
+TRACE_CORNER ?= ff_m40c_1v98
+TRACE_BENCH ?= drift
+TRACE ?= none= D=dp,dn G=gp,gn X=xp,xn XS=xsp,xsn CCTOP=cp,cn CCBOT=vop,von \
+  CK1=ck1 CK1B=ck1b CK2=ck2 CK2B=ck2b TRK=trk TRKB=trkb DL1=dl1 VBN=vbn CK2VBN=ck2:vbn \
+  NS=nsp,nsn XF=xfp,xfn VCNTL=vcntl VB4=vb4 VR=vrp,vrn SM=smp,smn N4=n4p,n4n B=bp,bn VCLAMP=vclamp
+trace:
+	@[ -f $(ASSEMBLED)/c.toml ] || { echo "missing: $(ASSEMBLED)/c.toml; run make assembled first"; exit 1; }
+	@for group in $(TRACE); do name=$${group%%=*}; nets=$$(echo $${group#*=} | tr , ' '); \
+	  out=$(ASSEMBLED)/trace/$$name; mkdir -p $$out; cp $(ASSEMBLED)/c/*.spice $$out/; \
+	  if [ -n "$$nets" ]; then $(PYTHON) $(SH_TIA)/trace.py $(ASSEMBLED)/c/sh_tia_amp.spice \
+	    $$out/sh_tia_amp.spice $$nets > $$out/taken.txt || exit 1; else : > $$out/taken.txt; fi; \
+	  sed "s#$(ASSEMBLED)/c/#$$out/#" $(ASSEMBLED)/c.toml > $$out.toml; \
+	  $(SIM) $$out.toml $(TRACE_BENCH) --corner $(TRACE_CORNER) --out $(ASSEMBLED)/trace/run_$$name \
+	    > $$out/run.txt 2>&1 || { echo "$$name: the run failed, see $$out/run.txt"; exit 1; }; \
+	  echo "$$name: $$(grep -o '[a-z_]*=[-0-9.e]*' $$out/run.txt | tail -1); $$(tr '\n' ' ' < $$out/taken.txt)"; \
+	done
 
 # clock coupling into the quiet nets of the amplifier that the last
 # `signoff run signoff/sh_tia.toml` extracted, and the budget into vbn

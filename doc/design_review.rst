@@ -326,3 +326,90 @@ netlists at the corners. Its findings:
      - The drift runs hold for 1 us, as the plan's bench list says, and
        doc/sh_tia.md states it.
      - The drift bench holds for 1 us (exists).
+
+Third round of the plan's review
+--------------------------------
+
+The plan's third round (findings 15 to 20 of the design review of the coif
+plan) came from the extracted sub-cells of commit 647b6dd wired together,
+a layout review, a study of the second-stage current and the cost of the
+benches on the extraction, and one reviewer given only the requirements
+and the changed plan. The numbers below are the plan's. Each row says what
+covers it today, or names the issue that builds it. *assembled* is
+``make assembled`` (``blocks/sh_tia/assembled.py``), *trace* the drift runs
+of ``doc/layout.md`` (Drift on the assembly).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P15
+     - serious
+     - hold_drift failed on the extraction: the assembled sub-cells of
+       commit 647b6dd drifted about 1 mV at ff_m40c_1v98 (0.995 mV in the
+       trace's own run), against 0.015 mV on the schematic.
+     - Traced with runs to one capacitor: ck2 coupled 5.5 fF into vbn, the
+       gate line of the NMOS mirror. Taking that capacitor alone out of the
+       647b6dd assembly took the drift to 0.059 mV; taking D, G, X, xs, the
+       Cc plates or any other clock out left it near 1 mV. The kick on vbn
+       at S2's closing edge steps the second-stage currents, the output
+       common mode dips and recovers over about 40 ns, and at full scale
+       part of it turns differential. The trunk placement of commit 39c2e3d
+       took the coupling to 0.03 fF; the layout now keeps every clock trunk
+       3 um from vbn, D, X and xs as well as from G and the Cc plates, and
+       the clocks' coupling into vbn has a budget of 1 fF in all (2 fF from
+       one clock drifted 0.34 to 0.39 mV in the trace).
+     - trace; assembled drift at three corners (at most 0.5 mV asked);
+       ``make check-coupling`` in CI (``blocks/sh_tia/coupling.py``, with
+       tests); ``tests/test_sh_tia_layout.py`` keeps clock trunks 3 um from
+       the quiet nets. The top cell's extraction in CI: issue 20.
+   * - P16
+     - serious
+     - The whole table on the top cell extracted with wire resistance does
+       not fit CI (about 800 core-minutes against 90).
+     - The top cell is signed off in CI with capacitance alone, the
+       sub-cells keep wire resistance for the loop rows, and the whole table
+       with wire resistance runs outside CI.
+     - assembled runs both extractions side by side (capacitance alone at
+       three corners, wire resistance at tt). The top cell in CI with the
+       core-minute table: issue 20; ``make full`` with wire resistance:
+       issue 21.
+   * - P17
+     - serious
+     - A change sized M2 for least supply, which halves the hold
+       attenuation and the drift, settling and THD margins, and would have
+       caught two acceptance faults by weakening the design.
+     - Withdrawn. rc_shorted and mirror_halved stay listed misses in
+       ``signoff/pending`` with their figures; M2 is to be derived from the
+       attenuation and settling the extraction needs.
+     - ``signoff/pending`` (exists). size.py's M2 table: issue 18.
+   * - P18
+     - serious
+     - The settling target had no allowance for extraction.
+     - size.py adds the measured extraction penalty to settling.
+     - assembled gives settling on the extraction beside the schematic
+       (doc/layout.md). size.py's penalty: issue 18.
+   * - P19
+     - moderate
+     - A one-row common-centroid group cannot be mirrored about the axis,
+       and S2 with three fingers a side cannot share a centroid.
+     - Cross-quads where the finger count allows, otherwise equal lengths
+       and equal neighbours; S2 takes an even finger count a side; the
+       clock coupling into the halves agrees within 0.05 fF.
+     - ``blocks/sh_tia/coupling.py`` prints each clock's coupling into both
+       halves and their difference (not met: up to 1.10 fF, doc/layout.md);
+       ``make check-centroid`` fails on S2. Both are issue 17.
+   * - P20
+     - moderate
+     - The area table packed at 80 % fill where the floorplan asks 75 %,
+       and its last step put the offset budget over its target.
+     - The table uses 75 % fill; the matching devices keep their area until
+       the extracted mismatch runs show the margin.
+     - size.py's area table and the packing: issues 18 and 19;
+       pedestal_offset on the extraction: assembled (40 samples,
+       capacitance alone).

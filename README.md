@@ -14,7 +14,7 @@ On a fresh machine, from the repository's root:
 | Command | What it does |
 |---|---|
 | `make` | builds every view from source: the coif cells into `build/coif/` (GDS, SPICE, pins), the sh_tia schematic netlists into `build/sh_tia/` and the sh_tia sub-cell layouts into `build/sh_tia/layout/` |
-| `make test` | builds, runs pytest, then `signoff run` on every configuration in `signoff/` |
+| `make test` | builds, runs pytest, then `signoff run` on every configuration in `signoff/`, then `make check-coupling` |
 
 The sample-and-hold sh_tia has its own commands, described in
 `doc/sh_tia.md` (circuit and sizing) and `doc/layout.md` (floorplan):
@@ -27,6 +27,9 @@ The sample-and-hold sh_tia has its own commands, described in
 | `make full` | the long runs: THD from 256 held samples, and the pedestal row on 200 mismatch samples |
 | `make pictures` | renders the three sh_tia sub-cell layouts to PNG files in `build/sh_tia/pictures/` with KLayout and the kit's layer colours |
 | `make cc` | reads Cc of each half from the extracted amplifier that `signoff run signoff/sh_tia.toml` left in `build/signoff/` |
+| `make check-coupling` | prints the coupling from each clock net into both halves' G, Cc top plate, D, X and xs in the amplifier that `signoff run signoff/sh_tia.toml` extracted, and fails when the clocks couple more than 1 fF into vbn; `make test` runs it |
+| `make assembled` | every sh_tia bench on the three extracted sub-cells wired by the schematic's top netlist: capacitance alone at the three corners, wire resistance at tt, each row beside the schematic (`JOBS=N` sets the cores of each run; a few core-hours, the wire-resistance thd run alone over an hour); outside CI |
+| `python3 blocks/sh_tia/trace.py IN OUT NET ...` | writes a copy of an extracted netlist without the capacitors on the named nets (`A:B`: only those between A and B), for tracing a figure to a node |
 | `signoff run signoff/sh_tia.toml` | the sign-off of sh_tia; `make test` runs it |
 
 `make` installs the Python packages it imports (gdstk, numpy and klayout) with pip
