@@ -32,8 +32,8 @@ def test_the_halves_are_printed_with_their_difference_in_both_orders(capsys):
     status, out = run("under.spice", capsys)
     ck1 = next(line for line in out.splitlines() if line.startswith("ck1 "))
     assert "0.30/0.10 (+0.20)" in ck1
-    total, nets = coupling.couplings(["* swapped\n", ".subckt a ck1 dp dn\n",
-                                      "C0 ck1 dp 0.1f\n", "C1 dn ck1 0.3f\n", ".ends\n"])
+    wires = [coupling.Wire("C0", "ck1", "dp", 1e-16), coupling.Wire("C1", "dn", "ck1", 3e-16)]
+    total, nets = coupling.couplings(wires)
     lines, _ = coupling.report(total, nets | set(coupling.CLOCKS) | {"vbn"})
     ck1 = next(line for line in lines if line.startswith("ck1 "))
     assert "0.10/0.30 (-0.20)" in ck1
@@ -42,7 +42,7 @@ def test_the_halves_are_printed_with_their_difference_in_both_orders(capsys):
 def test_a_garbled_value_fails(capsys):
     status, out = run("garbled.spice", capsys)
     assert status == 1
-    assert "cannot read the capacitance" in out
+    assert "is not a number" in out
 
 
 def test_a_missing_file_fails(capsys):
@@ -50,8 +50,7 @@ def test_a_missing_file_fails(capsys):
     assert status == 1
 
 
-def test_a_netlist_without_vbn_fails(tmp_path, capsys):
-    text = (CASES / "under.spice").read_text().replace("vbn", "vbx")
-    (tmp_path / "novbn.spice").write_text(text)
-    assert coupling.main(["coupling", str(tmp_path / "novbn.spice")]) == 1
-    assert "no net vbn" in capsys.readouterr().err
+def test_a_netlist_without_a_clock_fails(capsys):
+    status, out = run("no_ck2.spice", capsys)
+    assert status == 1
+    assert "no capacitor on ck2" in out

@@ -42,7 +42,7 @@ def test_a_net_with_no_capacitor_is_refused():
 
 def test_a_garbled_value_is_refused():
     garbled = lines() + ["C9 a vss 2e-15x3\n"]
-    with pytest.raises(ValueError, match="cannot read the capacitance"):
+    with pytest.raises(ValueError, match="is not a number"):
         trace.strip(garbled, ["a"])
 
 
@@ -56,12 +56,12 @@ def test_a_file_with_no_subckt_is_refused():
         trace.strip(["C0 a vss 1f\n"], ["a"])
 
 
-def test_suffixes_are_read():
-    assert trace.farads("3.3f") == pytest.approx(3.3e-15)
-    assert trace.farads("1.2fF") == pytest.approx(1.2e-15)
-    assert trace.farads("2p") == pytest.approx(2e-12)
-    with pytest.raises(ValueError):
-        trace.farads("1meg")
+def test_a_continued_capacitor_is_refused_and_other_continuations_stay():
+    with pytest.raises(ValueError, match="continued"):
+        trace.strip(lines()[:-1] + ["C9 a vss 1e-15\n", "+ m=2\n", ".ends small\n"], ["a"])
+    continued = lines()[:2] + ["+ extra=1\n"] + lines()[2:]
+    kept, _ = trace.strip(continued, ["a"])
+    assert "+ extra=1\n" in kept
 
 
 def test_the_command_writes_the_copy_and_fails_on_a_missing_file(tmp_path, capsys):

@@ -15,32 +15,17 @@ leave the netlist unchanged and the run would look like a trace), a value it
 cannot read, and an input with no .subckt.
 """
 
-import re
 import sys
+from pathlib import Path
 
-SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def farads(text):
-    """The value of a SPICE capacitance such as 2.1e-16, 3.3f or 1.2fF."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text)
-    if not match:
-        raise ValueError(f"cannot read the capacitance {text!r}")
-    value = float(match.group(1))
-    suffix = match.group(2).lower()
-    if suffix.startswith("meg"):
-        raise ValueError(f"cannot read the capacitance {text!r}")
-    if suffix and suffix[0] in SCALE:
-        value *= SCALE[suffix[0]]
-    elif suffix and suffix[0] != "f":
-        raise ValueError(f"cannot read the capacitance {text!r}")
-    return value
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cc_report import ReportError, number, piece_of  # noqa: E402  (the reader of make cc)
 
 
 def on_net(node, nets):
     """The net of node among nets, counting the pieces NET__* as NET."""
     for net in nets:
-        if node == net or node.startswith(net + "__"):
+        if piece_of(node, net):
             return net
     return None
 
@@ -62,17 +47,29 @@ def strip(lines, nets):
         raise ValueError("no .subckt in the netlist")
     taken = {net: [0, 0.0] for net in nets}
     kept = []
-    for line in lines:
+    dropped = False
+    for index, line in enumerate(lines, 1):
         fields = line.split()
-        if fields and fields[0][0] in "Cc" and not fields[0].startswith("*"):
-            if len(fields) < 4:
-                raise ValueError(f"cannot read the capacitor line {line.strip()!r}")
+        if fields and fields[0].startswith("+"):
+            # a continuation goes with the statement that it continues
+            if dropped:
+                raise ValueError(f"line {index}: a capacitor continued on the next line")
+            kept.append(line)
+            continue
+        dropped = False
+        if fields and fields[0][0] in "Cc":
+            if len(fields) != 4:
+                raise ValueError(f"line {index}: cannot read the capacitor line {line.strip()!r}")
             hit = [name for name in nets if matches(name, fields[1:3])]
             if hit:
-                value = farads(fields[3])
+                try:
+                    value = number(fields[3], f"line {index} ({fields[0]})")
+                except ReportError as error:
+                    raise ValueError(str(error)) from None
                 for name in hit:
                     taken[name][0] += 1
                     taken[name][1] += value * 1e15
+                dropped = True
                 continue
         kept.append(line)
     missing = [net for net in nets if taken[net][0] == 0]

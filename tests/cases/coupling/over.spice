@@ -1,13 +1,13 @@
-* clocks into vbn 1.01 fF in all; a test input for blocks/sh_tia/coupling.py
+* clocks into vbn 1.01 fF in all; a test input for blocks/sh_tia/coupling.py, typed out by make_cases.py
 .subckt sh_tia_amp vdd vss trk vbn
-X0 trk trk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-X1 trkb trkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-X2 dl1 dl1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-X3 ck1 ck1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-X4 ck1b ck1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-X5 ck2 ck2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-X6 ck2b ck2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-X9 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-C0 ck2 vbn 0.51f
+Cg0 trk vss 1e-15
+Cg1 trkb vss 1e-15
+Cg2 dl1 vss 1e-15
+Cg3 ck1 vss 1e-15
+Cg4 ck1b vss 1e-15
+Cg5 ck2 vss 1e-15
+Cg6 ck2b vss 1e-15
+Cg7 vbn vss 1e-15
+C0 ck2 vbn 5.1e-16
 C1 ck1b__2 vbn 5e-16
 .ends sh_tia_amp
