@@ -100,10 +100,14 @@ From the top:
 | sinks, their degeneration, the ibias mirror | the largest matched devices at the bottom |
 
 Every clock trunk (trk, its inverse, ck1, ck2, their inverses, the delay
-node) keeps 3 um from the trunks of G and of the Cc top plates of both
-halves wherever their spans overlap, where a trunk's rule is otherwise
-0.3 um, so that a clock edge
-couples into the held nodes only through the switches themselves.
+node) keeps 3 um from the trunks of the quiet nets wherever their spans
+overlap, where a trunk's rule is otherwise 0.3 um, so that a clock edge
+reaches them only through the switches themselves. The quiet nets are G,
+the Cc top plates, D, X and xs of both halves (the architecture's
+Floorplan) and vbn, the gate line of the NMOS mirror, which the drift
+trace below named. Inside the rows the clock gate lines still run beside
+other strips; the architecture's wish that the halves see each clock
+within 0.05 fF is not met yet (issue 17).
 
 The CMFB is three rows: the tail source, the input pair in its own n-well,
 and the NMOS load. The resistor network is three arrays: R1 and 2R1 at the
@@ -199,6 +203,85 @@ The difference between the halves, about 0.26 fF on ck1b, reaches the held
 output as a differential pedestal of about 0.26 fF x 1.8 V / 1.08 pF, near
 0.44 mV. The pedestal rows run on the schematic until the top cell is
 drawn, so this has not been simulated.
+
+### Drift on the assembly
+
+Before the top cell exists, `make assembled` runs every bench on the three
+extracted sub-cells wired by the schematic's top netlist
+(`build/sh_tia/sh_tia.spice`, unchanged). On the sub-cells of commit
+647b6dd the drift bench read about 1 mV at ff_m40c_1v98, against 0.015 mV
+on the schematic (design review, P15). The trace below found the node.
+
+**Runs.** On a worktree of commit 647b6dd, the sub-cells extracted with
+capacitance alone (`signoff extract` on a copy of `signoff/sh_tia.toml` with
+`parasitics = "c"`), one drift run at ff_m40c_1v98 for each group, with
+`blocks/sh_tia/trace.py` taking the group's extracted capacitance out of
+the amplifier. The commands are those that `make trace` now holds; on
+2026-12-24 they ran from a shell loop that is not committed.
+
+| Taken out of the amplifier | Capacitance taken out | drift_mv |
+|---|---|---|
+| nothing | | 0.995 |
+| D (dp, dn) | 187 + 187 fF | 1.002 |
+| G (gp, gn) | 32 + 32 fF | 0.978 |
+| X (xp, xn) | 286 + 281 fF | 0.993 |
+| xs (xsp, xsn) | 64 + 64 fF | 1.041 |
+| Cc top plates (cp, cn) | 59 + 57 fF | 0.985 |
+| Cc bottom plates, the outputs (vop, von) | 106 + 108 fF | 0.951 |
+| ck1, ck1b, ck2b, trk, trkb, the delay node dl1, each alone | 3.5 to 15.9 fF | 0.962 to 1.025 |
+| **ck2** | 20.9 fF | **0.059** |
+| **vbn**, the NMOS mirror's gate line | 134 fF | **0.055** |
+| **the one capacitor from ck2 to vbn** | 5.5 fF | **0.059** |
+| ck2 to vclamp only | 1.4 fF | 0.993 |
+| nsp, nsn; xfp, xfn; vcntl; vb4; vrp, vrn; smp, smn; n4p, n4n; bp, bn; vclamp | each group | 0.987 to 1.008 |
+
+Swapping sub-cells between commit 647b6dd and commit 82bcda3 put the
+drift with the amplifier: the old amplifier with the new resistor network
+and CMFB drifted 0.995 mV, the new amplifier with the old resistor network
+0.049 mV.
+
+**Mechanism.** ck2 rises at the start of the hold, when S2 closes. Through
+5.5 fF it lifted vbn by 10.5 mV 2 ns after the hold edge (a one-off copy of
+the drift deck at ff_m40c_1v98 that printed vbn, the output common mode and
+the differential output at times after the first hold edge, full scale,
+input still; not committed); vbn came back within
+about 20 ns. vbn biases M2 and the hold-reserve sinks, so their currents
+stepped: the output common mode fell by 4.7 mV and recovered over about
+40 ns, and at full scale, where the halves sit at different operating
+points, part of it showed as a differential error, 0.87 mV at 10 ns, when
+the drift window opens. At zero input the same kick moved the output by
+0.03 mV. On the layout of this change the probe reads a vbn step of
+0.7 mV and a differential change of 0.14 mV that ends within 20 ns.
+
+**Mend.** The trunks of commit 39c2e3d (kept off the resistor bodies) had
+already taken ck2's coupling into vbn to 0.03 fF: the assembly of commit
+82bcda3 drifted 0.049 mV at ff_m40c_1v98. The cure was a side effect, so
+the layout now keeps every clock trunk 3 um from vbn, as from D, X, xs, G
+and the Cc plates, and `make check-coupling` holds the clocks' coupling
+into vbn to 1 fF in all. The budget comes from the same kind of run on the
+present assembly, with one capacitor added from a clock to vbn at
+ff_m40c_1v98:
+
+| Added to vbn | drift_mv |
+|---|---|
+| nothing | 0.038 |
+| 1 fF from ck2 | 0.212 |
+| 2 fF from ck2 | 0.386 |
+| 2 fF from ck2b | 0.338 |
+| 2 fF from ck1 | 0.346 |
+| 2 fF from ck1b | 0.392 |
+| 5.5 fF from ck2 | 0.992 |
+
+The last line is also the check on the coupling figure that
+`make check-coupling` and the trace read from the netlist: 5.5 fF put back
+as one capacitor reproduces the drift of the 647b6dd assembly (0.992
+against 0.995 mV), where half or twice the figure would read near 0.5 or
+2 mV by the slope of the other lines. About 0.17 mV a femtofarad from any clock, so 1 fF in all keeps the
+assembly near 0.2 mV at worst, under the 0.5 mV that leaves room for the
+top cell's wiring. The extraction of this change couples 0.94 fF into vbn
+(ck1 0.37, ck1b 0.53, ck2 0.03 fF), close to the budget: the clock edges
+of ck1 and ck1b are of opposite sense, which is why the assembly drifts
+0.038 mV and not 0.16 mV, but the budget counts each as a magnitude.
 
 ### Acceptance faults
 
