@@ -115,10 +115,7 @@ check-centroid: views
 	$(PYTHON) -m coif.checks.centroid $(BUILD)/coif/coif_mirror.gds ref out
 	for cell in $(BUILD)/coif/coif_v_pair_*.gds; do $(PYTHON) -m coif.checks.centroid $$cell da db || exit 1; done
 	for cell in $(BUILD)/coif/coif_v_mirror_*.gds; do $(PYTHON) -m coif.checks.centroid $$cell ref out || exit 1; done
-	@failed=0; while read gds first second; do \
-	  $(PYTHON) -m coif.checks.centroid $(BUILD)/sh_tia/layout/matched/$$gds $$first $$second || failed=$$((failed + 1)); \
-	done < $(BUILD)/sh_tia/layout/matched/checks.txt; \
-	echo "sh_tia matched groups: $$failed off their common centroid"; [ $$failed -eq 0 ]
+	$(PYTHON) $(SH_TIA)/centroid_groups.py $(BUILD)/sh_tia/layout/matched signoff/pending
 
 check-rings: views
 	$(PYTHON) -m coif.checks.rings $(BUILD)/coif/*.gds $(BUILD)/sh_tia/layout/sh_tia_*.gds
@@ -130,7 +127,9 @@ test: views tools
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; signoff run $$config || status=1; done; \
-	  echo "make check-coupling"; $(MAKE) --no-print-directory check-coupling || status=1; exit $$status
+	  echo "make check-coupling"; $(MAKE) --no-print-directory check-coupling || status=1; \
+	  echo "make check-centroid"; $(MAKE) --no-print-directory check-centroid || status=1; \
+	  echo "make check-rings"; $(MAKE) --no-print-directory check-rings || status=1; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -14,7 +14,7 @@ On a fresh machine, from the repository's root:
 | Command | What it does |
 |---|---|
 | `make` | builds every view from source: the coif cells into `build/coif/` (GDS, SPICE, pins), the sh_tia schematic netlists into `build/sh_tia/` and the sh_tia sub-cell layouts into `build/sh_tia/layout/` |
-| `make test` | builds, runs pytest, then `signoff run` on every configuration in `signoff/`, then `make check-coupling` |
+| `make test` | builds, runs pytest, then `signoff run` on every configuration in `signoff/`, then `make check-coupling`, `make check-centroid` and `make check-rings` |
 
 The sample-and-hold sh_tia has its own commands, described in
 `doc/sh_tia.md` (circuit and sizing) and `doc/layout.md` (floorplan):
@@ -288,6 +288,12 @@ and lists the checks in `checks.txt` there. The planted fault
 `tests/faults/pair_centroid_shift.patch` moves one A group of the pair by one
 group pitch; `signoff run` applies it to a copy and expects the centroid test
 to fail.
+
+A group that is off its centroid and listed in `signoff/pending` under
+`layout:centroid:GROUP` (GROUP is the name of its GDS in `matched/`) is
+printed as a listed miss and does not fail `make check-centroid`; any other
+group off its centroid fails it, and so does a listed group that passes
+(its row must come off the list). `make test` runs both checks.
 
 The ring check reads every built GDS and finds the guard rings as closed
 loops of tap. It fails on a ring with a gap, an n+ ring without n-well
