@@ -26,6 +26,11 @@ def test_the_assembly_swaps_only_the_sub_cells_netlists():
                      'options = "reltol=1e-4 klu"'):
             assert text.count(line) == CONFIG.count(line) > 0
     assert written["extract_c"].count('parasitics = "c"') == 3
+    # only the slow wire-resistance runs wait longer, and the key is a top-level one
+    assert "patience" not in written["c"] and "patience" not in written["extract_c"]
+    rc = written["rc"]
+    assert f"patience = {assembled.RC_PATIENCE}" in rc
+    assert rc.index("patience") < rc.index("[library]")
     assert 'parasitics = "rc"' not in written["extract_c"]
 
 

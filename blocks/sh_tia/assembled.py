@@ -31,6 +31,11 @@ SUBCELLS = ["sh_tia_amp", "sh_tia_cmfb", "sh_tia_rnet"]
 SCHEMATIC = 'schematic = "build/sh_tia/{cell}.spice"'
 CELL_BLOCK = re.compile(r'\n\[\[cell\]\]\nname = "(sh_tia_\w+)"\nlayout = "[^"]+"\nparasitics = "rc"\n')
 RUNS = [("schematic", "schematic"), ("c", "c, 3 corners"), ("rc", "rc, tt")]
+# signoff stops an ngspice run after 20 minutes; a thd run on the
+# wire-resistance assembly takes over an hour of one core (on commit a965d3d
+# two of them were stopped at 20 minutes), so the rc configuration multiplies
+# every time-out by this
+RC_PATIENCE = 6
 
 
 class AssemblyError(Exception):
@@ -50,7 +55,8 @@ def configs(text, folder):
     result = {"extract_c": text.replace('parasitics = "rc"', 'parasitics = "c"')}
     for kind in ("c", "rc"):
         own = CELL_BLOCK.sub("\n", text)
-        own = own.replace('name = "sh_tia"', f'name = "sh_tia_assembled_{kind}"')
+        own = own.replace('name = "sh_tia"', f'name = "sh_tia_assembled_{kind}"'
+                          + (f"\npatience = {RC_PATIENCE}" if kind == "rc" else ""))
         own = own.replace(SCHEMATIC, f'schematic = "{folder}/{kind}/{{cell}}.spice"')
         header = (f"# written by blocks/sh_tia/assembled.py from {CONFIG}: every cell is a\n"
                   f"# schematic here, the sub-cells being their {kind} extraction\n")
