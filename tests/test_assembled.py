@@ -58,6 +58,16 @@ def test_the_table_keeps_each_run_in_its_column_in_the_specification_order():
     assert lines[4] == "pedestal_offset | tt, 3sigma of 40 samples | mV | -6.299 to 6.189 | -6.1 to 6.5 | not run"
 
 
+def test_a_row_outside_the_order_is_printed_after_it():
+    # the project's own rows (hold_isolation) are not in the locked specification
+    runs = {"schematic": assembled.read_values(CASES / "schematic.csv"),
+            "c": assembled.read_values(CASES / "c.csv"), "rc": {}}
+    lines = assembled.table(runs, ["thd_hold"], ["tt", "ss_125c_1v62", "ff_m40c_1v98"])
+    assert lines[1] == "thd_hold | - |  | not run | not run | not run"
+    assert [line.split(" | ")[0] for line in lines[2:]] == \
+        ["hold_drift", "hold_drift", "pedestal_offset"]
+
+
 def test_a_garbled_value_fails():
     with pytest.raises(assembled.AssemblyError, match="cannot read '0.03x'"):
         assembled.read_values(CASES / "garbled.csv")
