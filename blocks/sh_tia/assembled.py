@@ -138,8 +138,14 @@ def table(runs, order, corner_order=()):
                 return (index, where)
         return (len(corner_order), where)
 
+    # rows of the runs outside the order (the project's own) follow it, so that none is dropped
+    extra = []
+    for kind, _ in RUNS:
+        for key in runs.get(kind, {}):
+            if key[0] not in order and key[0] not in extra:
+                extra.append(key[0])
     keys = []
-    for name in order:
+    for name in list(order) + extra:
         places = sorted({key for values in runs.values() for key in values if key[0] == name},
                         key=place)
         if not places:
