@@ -32,9 +32,9 @@ SCHEMATIC = 'schematic = "build/sh_tia/{cell}.spice"'
 CELL_BLOCK = re.compile(r'\n\[\[cell\]\]\nname = "(sh_tia_\w+)"\nlayout = "[^"]+"\nparasitics = "rc"\n')
 RUNS = [("schematic", "schematic"), ("c", "c, 3 corners"), ("rc", "rc, tt")]
 # signoff stops an ngspice run after 20 minutes; a thd run on the
-# wire-resistance assembly takes over an hour of one core (on commit a965d3d
-# two of them were stopped at 20 minutes), so the rc configuration multiplies
-# every time-out by this
+# wire-resistance assembly of commit a965d3d took 60 minutes of one core at
+# tt (doc/layout.md, Every row on the assembly), so the rc configuration
+# multiplies every time-out by this, for 2 hours
 RC_PATIENCE = 6
 
 

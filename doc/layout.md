@@ -115,15 +115,16 @@ top, the reference divider, and the sense strings.
 
 ## Figures
 
-The figures below come from the CI run of commit f8dcb30 on a fresh clone,
-on two cores, on 2026-12-24 (1,568 s for the whole of `.ci/run`), except
-where a line names another run.
+The figures below come from the CI run of commit a965d3d on a fresh clone,
+on two cores, on 2026-12-24 (1,950 s for the whole of `.ci/run`), except
+where a line names another run. The drawing has not changed since commit
+b7491b6 (clock trunks 3 um from the quiet nets).
 
 ### Sign-off of the sub-cells
 
 | Cell | DRC (KLayout and Magic) | LVS devices | Wiring capacitance | Area (um2) | Budget (um2) |
 |---|---|---|---|---|---|
-| sh_tia_amp | no violation | 692 (parallel ones as one) | 6,630 fF | 108,110 | about 6,300 plus the sinks' matching area |
+| sh_tia_amp | no violation | 692 (parallel ones as one) | 6,620 fF | 108,110 | about 6,300 plus the sinks' matching area |
 | sh_tia_cmfb | no violation | 7 | 49 fF | 452 | 600 |
 | sh_tia_rnet | no violation | 104 | 270 fF | 20,395 | 3,800 |
 
@@ -156,16 +157,18 @@ and capacitance) and break the loop between them.
 
 The schematic column is from the CI run of commit cf267f9, before the
 layout. The differential crossover moves from 7.38, 5.54 and 10.0 MHz on
-the schematic to 6.95, 5.29 and 9.32 MHz on the extraction, and the phase
+the schematic to 6.95, 5.30 and 9.32 MHz on the extraction, and the phase
 margin falls by 4.6 to 5.3 deg. A lower crossover alone would raise the
 margin, so the loss is phase added below the crossover. The extraction puts
-182 fF (dp) and 181 fF (dn) of wiring on the first-stage outputs D, whose
+178 fF (dp and dn each) of wiring on the first-stage outputs D, whose
 trunks run through the S1, S2, M12 and M4 rows, and 283 fF (xp) and 286 fF
-(xn) on the X nodes, which move the poles of both nodes down. These are the sums of the capacitors on each net's pieces in the
-extracted netlist (`build/signoff/sh_tia/netlists/sh_tia_amp.spice`), read
-by a one-off script that is not committed; no run took the two nodes'
-wiring out one at a time. The
-CMFB loop changes by under 0.5 deg.
+(xn) on the X nodes, which move the poles of both nodes down. These are the
+sums of the capacitors between each net's pieces and other nets in the
+extracted netlist (`build/signoff/sh_tia/netlists/sh_tia_amp.spice` of
+that CI run), read with the netlist reader of `make cc` from a few lines of
+Python typed at a prompt, not committed. No run took the two nodes' wiring
+out one at a time for pm_dm, so how the 5 deg divides between D and X is
+not measured. The CMFB loop changes by under 0.5 deg.
 
 ### Cc after extraction
 
@@ -193,16 +196,125 @@ width a side, and three fingers a side cannot share a centroid in one row
 (dp at -638 nm, dn at 265 nm from the axis). `make check-rings` passes on
 all three sub-cells (36 rings in the amplifier, 3 in each of the others).
 These two were run on the fresh clone of that CI run after it ended.
+S2 is listed in `signoff/pending` (layout:centroid:amp_s2), and since
+commit 7c7fc19 `make test` runs both checks, so that CI fails when any
+other group leaves its centroid or a ring opens; S2 counts as a listed
+miss until issue 17 gives it an even finger count a side.
 
-### Coupling from the clocks into G
+### Coupling from the clocks into the halves
 
-The extraction couples ck1 to gp by 0.19 fF and to gn by 0.28 fF, and ck1b
-to gp by 0.14 fF and to gn by 0.40 fF (sums of the coupling capacitors
-between the nets' pieces, read by a one-off script that is not committed).
-The difference between the halves, about 0.26 fF on ck1b, reaches the held
-output as a differential pedestal of about 0.26 fF x 1.8 V / 1.08 pF, near
-0.44 mV. The pedestal rows run on the schematic until the top cell is
-drawn, so this has not been simulated.
+`make check-coupling` sums the extracted capacitors between each clock net
+and each quiet net of both halves. In the CI run of commit a965d3d, and
+alike on the capacitance-only extraction of `make assembled`:
+
+| Clock | into gp / gn | into dp / dn | into xsp / xsn | into vbn |
+|---|---|---|---|---|
+| ck1 | 0.19 / 0.30 | 0.51 / 0.42 | 0.05 / 0.05 | 0.37 |
+| ck1b | 0.14 / 0.42 | 0.07 / 0.44 | 0.08 / 1.16 | 0.53 |
+| ck2 | 0 / 0 | 1.44 / 0.34 | 0.19 / 0.20 | 0.03 |
+| ck2b | 0 / 0 | 0.45 / 0.31 | 0.82 / 0.00 | 0 |
+
+(fF; nothing couples into the Cc top plates, and under 0.2 fF into X). The
+architecture's Floorplan asks the two halves to see each clock within
+0.05 fF; the differences reach 1.1 fF, so that aim is not met and stands
+in `signoff/pending` (layout:sh_tia_amp:clock_halves) for issue 17.
+
+**Pedestal by hand against the assembly.** When the hold starts, ck1 falls
+(S1 is an NMOS switch on ck1) and ck1b rises (its half-size dummy), and G
+is left floating with Cc to the output, so charge put on G moves the held
+output by -dQ/Cc. From the couplings above (more digits: ck1 0.186 /
+0.296 fF, ck1b 0.135 / 0.415 fF into gp / gn), the differential charge on
+gp less gn is ((0.296 - 0.186) - (0.415 - 0.135)) fF x vdd = -0.170 fF x
+vdd, which with Cc = 1.08 pF gives vop - von = +0.283, +0.254 and
++0.311 mV at tt, ss_125c_1v62 (1.62 V) and ff_m40c_1v98 (1.98 V). The
+pedestal_corners bench on the capacitance-only assembly of `make assembled`
+reads +0.260, +0.211 and +0.327 mV (table below), within 17 % of the hand
+figures; taking the two edges in the same sense would give 0.65 mV at tt.
+The second check is a run: the same bench with only those four capacitors
+(ck1 and ck1b into gp and gn) taken out of the amplifier by `make trace`
+(`TRACE="G_CK1_CORNER=ck1:gp,ck1:gn,ck1b:gp,ck1b:gn"
+TRACE_BENCH="pedestal --samples 0"`, one run a corner, 2026-12-24, on the
+assembly that `make assembled` built from commit a965d3d) reads
+-0.0012, +0.0059 and -0.0019 mV at tt, ss_125c_1v62 and ff_m40c_1v98. On
+the capacitance-only assembly the pedestal is that unequal coupling of ck1
+and ck1b into G. The schematic, being symmetric, reads about 1e-8 mV.
+
+With wire resistance the bench reads -0.312 mV at tt, and with the same
+four capacitors taken out of the wire-resistance netlist (trace.py on
+`build/assembled/rc/sh_tia_amp.spice`, signoff sim of pedestal at tt, the
+same day) it reads -0.572 mV: the coupling into G adds the same +0.26 mV
+there, and some other source of about -0.57 mV comes with the wire
+resistance. It was not traced; unequal delay of the clock edges to the two
+halves' switches through resistive trunks is one candidate, not tested.
+
+### Every row on the assembly
+
+`make assembled`, run on commit a965d3d from 21:49 UTC on
+2026-12-24 (`JOBS=6`, on six cores), ran every bench on the three sub-cells
+extracted by `signoff extract`, wired by the schematic's top netlist:
+capacitance alone at the three corners, wire resistance at tt, and the
+schematic in the same run. Its two wire-resistance thd runs were stopped
+by signoff's 20-minute ngspice time-out, so the make ended in an error;
+commit cc96237 gives the wire-resistance configuration `patience = 6`, and
+its runs were repeated with that configuration by `signoff sim -j 6
+build/assembled/rc.toml` (the make's own command) from 22:36 to 23:38 the
+same day, the thd runs taking 60 minutes each on one core. The table
+(`python3 blocks/sh_tia/assembled.py table build/assembled`), with the
+limits of the specification:
+
+| Row | Limit | Corner | Schematic | Assembly, capacitance | Assembly, wire resistance |
+|---|---|---|---|---|---|
+| thd_hold | at most -60 dB | tt | -93.0 | -95.9 | -96.1 |
+| | | ss_125c_1v62 | -90.7 | -87.8 | |
+| | | ff_m40c_1v98 | -88.3 | -92.7 | |
+| settling | at most 450 ns | tt | 159.7 | 173.9 | 179.9 |
+| | | ss_125c_1v62 | 190.4 | 234.1 | |
+| | | ff_m40c_1v98 | 138.1 | 146.2 | |
+| pm_dm | at least 55 deg | tt | 79.7 | 74.9 | 75.1 |
+| | | ss_125c_1v62 | 80.3 | 74.9 | |
+| | | ff_m40c_1v98 | 77.8 | 72.7 | |
+| pm_cm | at least 45 deg | tt | 86.0 | 85.8 | 85.7 |
+| | | ss_125c_1v62 | 86.1 | 86.0 | |
+| | | ff_m40c_1v98 | 85.9 | 85.6 | |
+| supply_current | at most 700 uA | tt | 364.4 | 365.1 | 366.1 |
+| | | ss_125c_1v62 | 350.9 | 351.3 | |
+| | | ff_m40c_1v98 | 381.1 | 382.1 | |
+| hold_drift | at most 1 mV | tt | 0.031 | 0.063 | 0.084 |
+| | | ss_125c_1v62 | 0.056 | 0.075 | |
+| | | ff_m40c_1v98 | 0.015 | 0.038 | |
+| pedestal_offset | within 10 mV | tt, mean -/+ 3 sigma of 40 samples | -6.30 / 6.19 | -4.96 / 5.66 | not run |
+| pedestal_corners | within 10 mV | tt | 1.2e-8 | 0.260 | -0.312 |
+| | | ss_125c_1v62 | 1.1e-8 | 0.211 | |
+| | | ff_m40c_1v98 | 1.0e-8 | 0.327 | |
+| hold_isolation (the project's own row) | at most 1 mV | tt | 0.033 | 0.020 | 0.065 |
+| | | ss_125c_1v62 | 0.057 | 0.051 | |
+| | | ff_m40c_1v98 | 0.021 | 0.0065 | |
+| thd_hold_1v5 (stretch) | at most -60 dB | tt, vdd 1.5 V | -95.3 | -95.8 | -93.2 |
+| | | ss_125c_1v62, vdd 1.5 V | -82.4 | -80.0 | |
+| | | ff_m40c_1v98, vdd 1.5 V | -87.9 | -94.3 | |
+
+Every row is met on the assembly at every corner that ran; pedestal_offset
+was not run with wire resistance (`make assembled` runs that configuration
+without mismatch samples). The loop rows
+here are on the capacitance-only extraction; those that CI signs off, on
+wire resistance, are in the table of the loops above and read the same
+within 0.3 deg. The assembly is slower to settle by 9 % at tt, 23 % at
+ss_125c_1v62 and 6 % at ff_m40c_1v98, in the same direction as the lower
+crossover of the extracted loop (the loops above); no run separated the
+two. Its hold_drift is 1.3 to 2.5 times the schematic's, and at most
+0.075 mV, under the 0.5 mV that the
+Floorplan leaves for the top cell's wiring. The pedestal at the corners is
+the coupling of the clocks into G (above). With mismatch, the mean of the
+40 samples moves from -0.05 to +0.35 mV, near that corner pedestal, and
+3 sigma from 6.24 to 5.31 mV; whether the extracted devices draw the same
+mismatch as the schematic's (their names and order differ) was not
+checked, so the two spreads are not compared further. THD moves both ways, by up to 4.4 dB, and
+stays 27 dB or more inside its limit; the 1.5 V stretch row is met at
+every corner. The top cell's own wiring is in none of these figures.
+
+The same layout gave the same figures, to the digits shown, in an earlier
+`make assembled` run of commit a965d3d on 2026-12-24 that was cut off
+before its wire-resistance thd runs ended.
 
 ### Drift on the assembly
 
@@ -287,13 +399,14 @@ of ck1 and ck1b are of opposite sense, which is why the assembly drifts
 
 | Fault | Patch | Row | Figure on the extraction | Outcome |
 |---|---|---|---|---|
-| cc_open | Cc's bottom plate on a net of its own | pm_dm | -28.1 / -43.3 / -22.5 deg | caught |
+| cc_open | Cc's bottom plate on a net of its own | pm_dm | -28.5 / -43.7 / -22.8 deg | caught |
 | rc_shorted | both ends of Rc on G, Cc's top plate on G | pm_dm | 63.5 / 63.2 / 61.9 deg | not caught (listed in `signoff/pending`) |
-| mirror_halved | M2 from 12 fingers to 6 | pm_dm | 68.5 / 67.7 / 67.2 deg | not caught (listed) |
+| mirror_halved | M2 from 12 fingers to 6 | pm_dm | 68.6 / 67.8 / 67.3 deg | not caught (listed) |
 | s1_stuck_closed | S1's gate on vdd | hold_drift (schematic) | 528 / 513 / 524 mV | caught |
 
 The corners are tt, ss_125c_1v62 and ff_m40c_1v98, and the figures are
-from the fault runs of signoff. In the CI run of commit f832e98 rc_shorted
+from the fault runs of signoff in the CI run of commit a965d3d. In the CI
+run of commit f832e98 rc_shorted
 counted as caught, but its patched layout
 shorted G to the output: the trunk of G stretched the whole met4 tab of the
 Cc top plate over the bottom plate's contact column, and the bench found
