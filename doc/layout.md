@@ -255,7 +255,7 @@ extracted by `signoff extract`, wired by the schematic's top netlist:
 capacitance alone at the three corners, wire resistance at tt, and the
 schematic in the same run. Its two wire-resistance thd runs were stopped
 by signoff's 20-minute ngspice time-out, so the make ended in an error;
-commit cc96237 gives the wire-resistance configuration `patience = 6`, and
+commit 7a30d07 gives the wire-resistance configuration `patience = 6`, and
 its runs were repeated with that configuration by `signoff sim -j 6
 build/assembled/rc.toml` (the make's own command) from 22:36 to 23:38 the
 same day, the thd runs taking 60 minutes each on one core. The table
