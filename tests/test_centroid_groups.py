@@ -67,6 +67,8 @@ def test_a_listed_group_that_passes_fails(tmp_path, capsys):
                       pending(tmp_path, "layout:centroid:even_1"), capsys)
     assert status == 1
     assert "FAIL even_1: passes, but signoff/pending lists it" in out
+    # the group is on its centroid; the count says so, and the failure is the stale row
+    assert "1 of 1 on their common centroid, 0 listed misses, 1 failed" in out
 
 
 def test_a_listed_group_that_is_not_in_checks_fails(tmp_path, capsys):
@@ -74,6 +76,7 @@ def test_a_listed_group_that_is_not_in_checks_fails(tmp_path, capsys):
                       pending(tmp_path, "layout:centroid:gone"), capsys)
     assert status == 1
     assert "FAIL gone: listed in signoff/pending but not a group" in out
+    assert "1 of 1 on their common centroid, 0 listed misses, 1 failed" in out
 
 
 def test_a_key_that_only_starts_like_a_group_lists_nothing(tmp_path, capsys):
