@@ -59,13 +59,14 @@ def run(matched, pending):
     """(exit status, lines to print)."""
     misses = listed(pending)
     rows = groups(matched)
-    lines, failed, missed = [], 0, 0
+    lines, failed, missed, centred = [], 0, 0, 0
     for gds, first, second in rows:
         name = gds[:-len(".gds")]
         try:
             passed, message = check(str(Path(matched) / gds), first, second)
         except (LayoutError, ValueError, OSError) as error:
             passed, message = False, str(error)
+        centred += passed
         if passed and name in misses:
             failed += 1
             lines.append(f"FAIL {name}: passes, but signoff/pending lists it ({PREFIX}{name}); "
@@ -82,7 +83,7 @@ def run(matched, pending):
     for name in sorted(unknown):
         failed += 1
         lines.append(f"FAIL {name}: listed in signoff/pending but not a group of checks.txt")
-    lines.append(f"sh_tia matched groups: {len(rows) - failed - missed} of {len(rows)} on their "
+    lines.append(f"sh_tia matched groups: {centred} of {len(rows)} on their "
                  f"common centroid, {missed} listed miss{'es' if missed != 1 else ''}, "
                  f"{failed} failed")
     return (1 if failed else 0), lines
