@@ -368,3 +368,45 @@ def test_connect_on_met4_passes_the_kits_klayout_deck(tmp_path):
     top, low, high = two_pins()
     connect(top, (low, "p"), (high, "p"), "met4")
     assert violations(top, tmp_path) == []
+
+
+def strip_rows(cell):
+    """Each met2 strip's net, top first, read from the strips that reach the ring"""
+    return [net for net, rect in sorted(((terminal.net, terminal.rect) for terminal in cell.terminals
+                                         if terminal.layer == "met2" and terminal.rect.height < 400),
+                                        key=lambda item: -item[1].cy)]
+
+
+def test_row_strips_follow_the_given_order():
+    units = [Unit("a", "sa", "ga", "da"), Unit("b", "db", "ga", "sb")]
+    cell = device_row("ordered", "nfet", 3000, 500, units, "vss", {"a": "sa", "b": "sb"},
+                      strip_order=["db", "sa", "vss", "da", "sb"])
+    order = [net for net in strip_rows(cell) if net != "ga"]
+    print(f"strips top first: {order}")
+    assert order == ["db", "sa", "da", "sb"]
+
+
+@pytest.mark.parametrize("w", [3000, 6000], ids=["beside the row", "over the row"])
+def test_row_body_strip_may_close_both_ends(w):
+    units = [Unit("a", "sa", "ga", "da"), Unit("b", "db", "ga", "sb")]
+    cell = device_row("shielded", "nfet", w, 500, units, "vss", {"a": "sa", "b": "sb"},
+                      strip_order=["vss", "sa", "da", "db", "sb", "vss"])
+    ring = cell.ring.sides
+    # both body strips run over the ring's sides, the other strips lie between them
+    wide = sorted(rect.cy for rect in cell.layer("met2")
+                  if rect.x0 <= ring["left"].x0 and rect.x1 >= ring["right"].x1)
+    inner = [terminal.rect.cy for terminal in cell.terminals
+             if terminal.net in ("sa", "da", "db", "sb")]
+    print(f"body strips at y {wide}, the others at {sorted(inner)}")
+    assert len(wide) == 2
+    assert all(wide[0] < y < wide[1] for y in inner)
+
+
+@pytest.mark.parametrize("order", [["sa", "da", "db", "sb"], ["vss", "sa", "da", "db", "sb", "sb"],
+                                   ["vss", "sa", "da", "db", "sb", "gone"]],
+                         ids=["body left out", "a net twice", "not a net of the row"])
+def test_row_refuses_a_strip_order_that_is_not_its_nets(order):
+    units = [Unit("a", "sa", "ga", "da"), Unit("b", "db", "ga", "sb")]
+    with pytest.raises(ValueError, match="strip_order"):
+        device_row("wrong", "nfet", 3000, 500, units, "vss", {"a": "sa", "b": "sb"},
+                   strip_order=order)

@@ -39,14 +39,16 @@ class Unit:
     side: str = "n"
 
 
-def device_row(name, kind, w, l, units, body, sources, dummies=True, cut_all=False):
+def device_row(name, kind, w, l, units, body, sources, dummies=True, cut_all=False,
+               strip_order=None):
     """Fingers left to right, sharing diffusion where neighbours meet on one
     net and cut where they do not, with a shorted dummy at each end, inside a
     guard ring on body. sources gives each device's source net. Every net
     ends in terminals: a met2 strip for each diffusion net, the gate bars or
     a met2 line over them for each gate net, the ring sides for body. cut_all puts every finger on its own
     diffusion, which spaces gate bars of different nets wide enough for a
-    trunk each."""
+    trunk each. strip_order lists the strips top first; body may stand
+    first and last, so that every other strip has a neighbour on each side."""
     w, l = whole(w, "w"), whole(l, "l")
     if not units:
         raise ValueError("units: a row needs at least one finger")
@@ -81,15 +83,28 @@ def device_row(name, kind, w, l, units, body, sources, dummies=True, cut_all=Fal
 
     nets = list(dict.fromkeys(net for entry in diffs
                               for net in (entry if isinstance(entry, tuple) else (entry,))))
+    shield = None
+    if strip_order is not None:
+        order = list(strip_order)
+        if len(order) > 2 and order[0] == body == order[-1]:
+            # the second strip of body touches no column, so it takes a name of its own
+            shield = f"{body}#shield"
+            order[-1] = shield
+        if sorted(net for net in order if net != shield) != sorted(nets):
+            raise ValueError(f"{name}: strip_order {strip_order} does not list the row's "
+                             f"diffusion nets {nets} once each (body may also close it)")
+        nets = order
     half = (len(nets) + 1) // 2
-    room, beside = strip_plan(kind, w, l, nets, {"n": nets[:half], "s": nets[half:]})
+    # beside the row the plan lists each side nearest first
+    north = nets[:half][::-1] if strip_order is not None else nets[:half]
+    room, beside = strip_plan(kind, w, l, nets, {"n": north, "s": nets[half:]})
     row = mos_row(cell, kind, w, l, fingers, diffs, body, sources=sources, room=room)
     wires = strips(cell, row, nets, beside=beside)
     ring = guard_ring(cell, row.extent, "p" if kind == "nfet" else "n", body, sparse=True)
 
     terminals = []
     for net, strip in wires.items():
-        if net == body:
+        if net in (body, shield):
             strip_to_ring(cell, strip, ring)
         else:
             terminals.append(Terminal(net, "met2", strip, stretch=True))
@@ -111,7 +126,7 @@ def device_row(name, kind, w, l, units, body, sources, dummies=True, cut_all=Fal
         terminals.append(Terminal(body, "met1", ring.sides[side], stretch=True))
 
     for net, strip in wires.items():
-        if net != body:
+        if net not in (body, shield):
             cell.pin(net, "inout", "met2", strip)
     cell.pin(body, "inout", "met1", ring.sides["bottom"])
     cell.terminals = terminals
