@@ -309,9 +309,11 @@ class Design:
         self.resistor("rp4", UNIT, round(r4_units * current / 10e-6))
 
         # S2 for the full-scale hold current; S1 is widened later for its phase cost
-        s2_finger = max(2.0, math.ceil(s2_width / 2))
-        self.device("s2", "nfet", s2_finger, 0.15, 2)
-        self.device("s2_dummy", "nfet", s2_finger, 0.15, 1)
+        # four fingers and a two-finger dummy, so that each half's six
+        # fingers can share a centroid with the other half's in one row
+        s2_finger = max(1.0, math.ceil(s2_width / 4))
+        self.device("s2", "nfet", s2_finger, 0.15, 4)
+        self.device("s2_dummy", "nfet", s2_finger, 0.15, 2)
         self.device("s1", "nfet", 2, 0.15, 2)
         self.device("s1_dummy", "nfet", 2, 0.15, 1)
 
