@@ -95,9 +95,10 @@ trace:
 	done
 
 # clock coupling into the quiet nets of the amplifier that the last
-# `signoff run signoff/sh_tia.toml` extracted, and the budget into vbn
+# `signoff run signoff/sh_tia.toml` extracted: the halves within 0.05 fF,
+# and the budget into vbn
 check-coupling:
-	$(PYTHON) $(SH_TIA)/coupling.py $(BUILD)/signoff/sh_tia/netlists/sh_tia_amp.spice
+	$(PYTHON) $(SH_TIA)/coupling.py $(BUILD)/signoff/sh_tia/netlists/sh_tia_amp.spice signoff/pending
 
 # draw a picture of each sh_tia layout
 pictures: views

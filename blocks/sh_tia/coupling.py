@@ -1,22 +1,24 @@
-"""Coupling from the clock nets into the quiet nets of the extracted amplifier.
+"""Clock coupling into the quiet nets of the extracted amplifier.
 
-    python3 blocks/sh_tia/coupling.py NETLIST
+    python3 blocks/sh_tia/coupling.py NETLIST PENDING
 
-reads the extracted sh_tia_amp (capacitance alone, or with wire resistance,
-where a net's pieces NET__* count as the net), sums the capacitors between
-each clock net and each quiet net, and prints them, the two halves side by
-side with their difference.
+Sums the capacitors of the extracted sh_tia_amp between each clock net and
+each quiet net (a net's pieces NET__* count as the net) and prints them, the
+two halves of each pair side by side with their difference. Two judgements
+follow.
 
-It fails (exit 1) when the clock nets together couple more than VBN_BUDGET
-into vbn, the gate line of the NMOS mirror. That is the wiring budget that
-the drift trace set (doc/layout.md, Drift on the assembly): at
-ff_m40c_1v98, 5.5 fF from ck2 into vbn drifted the held output by 0.99 mV,
-1 fF added to the present layout by 0.21 mV. It reads the netlist with the
-reader of `make cc` (cc_report.py), so it fails as that does on a netlist
-it cannot read, and also on one where a clock net or vbn has no capacitor.
+Halves: each clock must couple into the two nets of a pair within 0.05 fF.
+A miss fails the run (exit 1) unless PENDING (signoff/pending) holds the row
+layout:sh_tia_amp:clock_halves; then the misses are printed and pass, and a
+listed row with no miss fails, as it must come off the list.
 
-The halves' differences are printed, not judged: the architecture asks
-them within 0.05 fF, and the drawing does not meet that yet.
+vbn: the clocks together must couple no more than 1 fF into vbn, the gate
+line of the NMOS mirror, whatever PENDING says. The budget comes from the
+drift trace in doc/layout.md (Drift on the assembly).
+
+The netlist is read with the reader of `make cc` (cc_report.py). A netlist
+it cannot read, a clock, vbn or quiet net without a capacitor, and a missing
+or unreadable PENDING fail the run as well.
 """
 
 import sys
@@ -29,6 +31,8 @@ from cc_report import ReportError, Wire, read_netlist  # noqa: E402  (the netlis
 CLOCKS = ["trk", "trkb", "dl1", "ck1", "ck1b", "ck2", "ck2b"]
 PAIRS = [("gp", "gn"), ("cp", "cn"), ("dp", "dn"), ("xp", "xn"), ("xsp", "xsn")]
 VBN_BUDGET = 1.0  # fF, all clock nets into vbn together
+HALVES_LIMIT = 0.05  # fF, between the two nets of a pair from one clock
+HALVES_ROW = "layout:sh_tia_amp:clock_halves"
 
 
 class CouplingError(Exception):
@@ -50,41 +54,114 @@ def couplings(wires):
 
 
 def report(total, nets):
-    """Lines of the report and the clock coupling into vbn"""
-    missing = [net for net in CLOCKS + ["vbn"] if net not in nets]
+    """Lines of the table, (clock, p, n, fF into p, fF into n) for every
+    clock and pair, and the clock coupling into vbn"""
+    quiet = [net for pair in PAIRS for net in pair]
+    missing = [net for net in CLOCKS + ["vbn"] + quiet if net not in nets]
     if missing:
         raise CouplingError(f"no capacitor on {', '.join(missing)}: not the extracted sh_tia_amp?")
-    lines = ["clock  " + "  ".join(f"{p}/{n} (diff)".rjust(22) for p, n in PAIRS) + "     vbn"]
+
+    lines = ["clock " + "".join(f"{p}/{n} (diff)".rjust(24) for p, n in PAIRS) + "      vbn"]
+    halves = []
     into_vbn = 0.0
     for clock in CLOCKS:
         cells = []
         for p, n in PAIRS:
             a, b = total.get(frozenset((clock, p)), 0.0), total.get(frozenset((clock, n)), 0.0)
-            cells.append(f"{a:.2f}/{b:.2f} ({a - b:+.2f})".rjust(22))
+            halves.append((clock, p, n, a, b))
+            cells.append(f"{a:.3f}/{b:.3f} ({a - b:+.3f})".rjust(24))
         vbn = total.get(frozenset((clock, "vbn")), 0.0)
         into_vbn += vbn
-        lines.append(clock.ljust(6) + " " + "  ".join(cells) + f"  {vbn:6.2f}")
-    return lines, into_vbn
+        lines.append(clock.ljust(6) + "".join(cells) + f"  {vbn:7.3f}")
+    return lines, halves, into_vbn
+
+
+def listed(pending):
+    """Whether PENDING holds the row of the halves"""
+    for line in Path(pending).read_text().splitlines():
+        fields = line.split(maxsplit=1)
+        if fields and fields[0] == HALVES_ROW:
+            return True
+    return False
+
+
+def apart(a, b):
+    # Judge the difference as printed, to the attofarad. The sums carry float
+    # residue: 3.5e-16 F against 3e-16 F differ by 0.050000000000000044 fF.
+    return round(abs(a - b), 3)
+
+
+def judge_halves(halves, row_listed, pending):
+    """(exit status, lines) of the halves' judgement"""
+    misses = [half for half in halves if apart(half[3], half[4]) > HALVES_LIMIT]
+    lines = []
+
+    # list the misses
+    for clock, p, n, a, b in misses:
+        label = f"MISS {clock} into {p}/{n} (listed in {pending})" if row_listed else f"FAIL {clock} into {p}/{n}"
+        lines.append(f"{label}: {a:.3f}/{b:.3f} fF, differ by {a - b:+.3f} fF")
+
+    # sum up
+    within = len(halves) - len(misses)
+    count = len(misses) if row_listed else 0
+    lines.append(f"halves: {within} of {len(halves)} clock/pair couplings within {HALVES_LIMIT} fF; "
+                 f"{count} listed miss{'es' if count != 1 else ''}")
+    if row_listed and not misses:
+        lines.append(f"FAIL halves: every clock couples into both halves within {HALVES_LIMIT} fF, "
+                     f"but {pending} lists {HALVES_ROW}; take the row off")
+        return 1, lines
+    if misses and not row_listed:
+        lines.append(f"FAIL halves: {len(misses)} clock/pair couplings differ by more than "
+                     f"{HALVES_LIMIT} fF, and {pending} does not list {HALVES_ROW}")
+        return 1, lines
+    if misses:
+        lines.append(f"PASS halves: the {len(misses)} misses are listed in {pending} ({HALVES_ROW})")
+    else:
+        lines.append(f"PASS halves: every clock couples into both halves within {HALVES_LIMIT} fF")
+    return 0, lines
+
+
+def cannot_read(path, error):
+    print(f"FAIL coupling: {path}: {error}", file=sys.stderr)
+    return 1
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 blocks/sh_tia/coupling.py NETLIST", file=sys.stderr)
+    if len(argv) != 3:
+        print("usage: python3 blocks/sh_tia/coupling.py NETLIST PENDING", file=sys.stderr)
         return 2
+    netlist, pending = argv[1:]
+
+    # read the netlist
+    print(f"coupling: reading {netlist}")
     try:
-        _, wires = read_netlist(argv[1])
+        _, wires = read_netlist(netlist)
         total, nets = couplings(wires)
-        lines, into_vbn = report(total, nets)
-    except (OSError, ReportError, CouplingError) as error:
-        print(f"coupling: {argv[1]}: {error}", file=sys.stderr)
-        return 1
+        lines, halves, into_vbn = report(total, nets)
+    except (OSError, UnicodeDecodeError, ReportError, CouplingError) as error:
+        return cannot_read(netlist, error)
+    print(f"coupling: {len(wires)} capacitors on {len(nets)} nets")
+
+    # read the pending list
+    print(f"coupling: reading {pending}")
+    try:
+        row_listed = listed(pending)
+    except (OSError, UnicodeDecodeError) as error:
+        return cannot_read(pending, error)
+    print(f"coupling: {pending} {'lists' if row_listed else 'does not list'} {HALVES_ROW}")
     print("\n".join(lines))
+
+    # judge the halves
+    status, judgement = judge_halves(halves, row_listed, pending)
+    print("\n".join(judgement))
+
+    # judge the budget into vbn
     print(f"clock_into_vbn_ff = {into_vbn:.3f}")
     if into_vbn > VBN_BUDGET:
         print(f"FAIL clocks couple {into_vbn:.3f} fF into vbn, over the budget of {VBN_BUDGET} fF")
         return 1
     print(f"PASS clocks couple {into_vbn:.3f} fF into vbn (budget {VBN_BUDGET} fF)")
-    return 0
+    return status
 
 
 if __name__ == "__main__":

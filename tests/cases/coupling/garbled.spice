@@ -8,5 +8,15 @@ Cg4 ck1b vss 1e-15
 Cg5 ck2 vss 1e-15
 Cg6 ck2b vss 1e-15
 Cg7 vbn vss 1e-15
+Cg8 gp vss 1e-15
+Cg9 gn vss 1e-15
+Cg10 cp vss 1e-15
+Cg11 cn vss 1e-15
+Cg12 dp vss 1e-15
+Cg13 dn vss 1e-15
+Cg14 xp vss 1e-15
+Cg15 xn vss 1e-15
+Cg16 xsp vss 1e-15
+Cg17 xsn vss 1e-15
 C0 ck2 vbn 0.5.3e-15
 .ends sh_tia_amp
