@@ -29,6 +29,16 @@ TRACK_STEP = 100
 QUIET = {"gp", "gn", "cp", "cn", "dp", "dn", "xp", "xn", "xsp", "xsn", "vbn"}
 CLOCKS = {"trk", "trkb", "dl1", "ck1", "ck1b", "ck2", "ck2b"}
 APART = 3000
+# trunks of the two halves that take mirror-image tracks about the axis
+MIRRORED = [("gp", "gn"), ("cp", "cn"), ("dp", "dn"), ("xp", "xn"), ("xsp", "xsn"),
+            ("vop", "von"), ("bp", "bn"), ("xfp", "xfn"), ("nsp", "nsn"), ("n4p", "n4n"),
+            ("vrp", "vrn"), ("smp", "smn"), ("tsp", "tsn"), ("amp", "amn"), ("tap", "tan")]
+PAIRED = {net for pair in MIRRORED for net in pair}
+# the clock trunks keep within ZONE of the axis, over the rows that they
+# join, with a vss shield on each side and no other trunk inside
+ZONE = 6000
+ZONE_NET = "clock zone"
+SHIELD_WIDTH = 340
 # half the pad that a trunk's via puts on a terminal of each metal
 MARGIN = {"met1": 160, "met2": 185, "met3": 170, "met4": 165}
 POWER_WIDTH = 1500
@@ -46,6 +56,18 @@ def nm(um):
 
 # rows
 
+def mirrored_strips(nets):
+    """Strips top first: the p net of each mirrored pair as far from the top
+    as its n net from the bottom, the nets of no pair in the middle, and a
+    quiet one among them (vbn) in the very middle, away from the pairs"""
+    pairs = [(first, second) for first, second in MIRRORED if first in nets and second in nets]
+    paired = {net for pair in pairs for net in pair}
+    loud = [net for net in nets if net not in paired and net not in QUIET]
+    quiet = [net for net in nets if net not in paired and net in QUIET]
+    middle = loud[:len(loud) // 2] + quiet + loud[len(loud) // 2:]
+    return [first for first, _ in pairs] + middle + [second for _, second in reversed(pairs)]
+
+
 def units(device, left, gate, right, count, side="n"):
     """count fingers of one device, each turned to share the diffusion it
     ends on with the next"""
@@ -56,8 +78,13 @@ def units(device, left, gate, right, count, side="n"):
     return result
 
 
-def row(name, kind, size, fingers, body, sources):
-    cell = device_row(name, kind, nm(size["w"]), nm(size["l"]), fingers, body, sources)
+def row(name, kind, size, fingers, body, sources, **options):
+    if "strip_order" not in options:
+        nets = list(dict.fromkeys([body] + [net for unit in fingers
+                                            for net in (unit.left, unit.right)]))
+        options["strip_order"] = mirrored_strips(nets)
+    cell = device_row(name, kind, nm(size["w"]), nm(size["l"]), fingers, body, sources,
+                      **options)
     cell.nets = {node: node for device in cell.devices for node in device.nodes}
     return cell
 
@@ -114,6 +141,14 @@ def mirror_x(rect):
     return Rect(-rect.x1, rect.y0, -rect.x0, rect.y1)
 
 
+def mirrored(half, partner):
+    """The whole order of an array whose second half is the mirror image of
+    the first with each resistor put for its partner: order[-1 - i] is the
+    partner of order[i], so that the two halves' units and end lines lie at
+    mirrored places"""
+    return half + "".join(partner[letter] for letter in reversed(half))
+
+
 def interleave(counts):
     """Order of units: each resistor's units spread evenly over the array,
     the first named leading; counts maps each letter to its units"""
@@ -128,12 +163,17 @@ def interleave(counts):
 
 def stack(cell, rows, top=0):
     """Place rows top to bottom, each centred on x = 0 (the symmetry
-    axis), ROW_GAP apart; rows is a list of (cell, prefix, nets)."""
+    axis), ROW_GAP apart; rows is a list of (cell, prefix, nets). A row
+    with align = (net, x) has its one terminal on net centred on x instead."""
     placed = []
     y = top
     for child, prefix, nets in rows:
         box = child.bbox()
         dx = -snap_down((box.x0 + box.x1) / 2)
+        if getattr(child, "align", None):
+            net, x = child.align
+            bar, = [terminal for terminal in child.terminals if terminal.net == net]
+            dx = snap_down(x - bar.rect.cx)
         dy = y - box.y1
         nets = {**child.nets, **nets}
         placed.append(Placed(cell, child, dx, dy, prefix, nets))
@@ -162,49 +202,110 @@ def via_y(terminal):
 
 
 def clearance(net, other):
-    """Trunk spacing: the quiet nets keep well away from clocks"""
+    """Trunk spacing: the quiet nets keep well away from clocks, and from
+    every trunk that has no mirror image about the axis, so that both
+    halves of a quiet pair see the same neighbours"""
     if {net, other} & QUIET and {net, other} & CLOCKS:
         return APART
+    for first, second in ((net, other), (other, net)):
+        if first in QUIET and first in PAIRED and second not in PAIRED and second is not None:
+            return APART
     return TRACK_SPACE
 
 
-def tracks(nets, widths, blockages, x_range):
+def free(net, x, width, y0, y1, taken):
+    reach = half_width(width)
+    for ox0, ox1, oy0, oy1, other in taken:
+        if other == net or y1 < oy0 or y0 > oy1:
+            continue
+        if other == ZONE_NET:
+            if net not in CLOCKS and x + reach > ox0 and x - reach < ox1:
+                return False
+            continue
+        space = clearance(net, other)
+        if not (x + reach + space <= ox0 or x - reach - space >= ox1):
+            return False
+    return True
+
+
+def candidates(net, terminals, x_range):
+    """Every x where a trunk meets the net's fixed terminals, nearest the
+    middle of its terminals first"""
+    low, high = spans(terminals, 0)
+    if low > high:
+        raise RouteError(f"net {net}: its fixed terminals share no x")
+    if low == -10**9:
+        low, high = x_range
+        centre = sum(t.rect.cx for t in terminals) / len(terminals)
+    else:
+        centre = (low + high) / 2
+    result = sorted(range(snap_down(low), snap_down(high) + 1, 5),
+                    key=lambda x: (abs(x - centre), x))
+    if high - low > 4 * TRACK_STEP:
+        result = [x for x in result if x % TRACK_STEP == 0] or result
+    return result
+
+
+def tracks(nets, widths, blockages, x_range, twins=()):
     """A trunk x for each net: nets bound to a fixed terminal first, then
-    the longest, each at the free x nearest the middle of its terminals.
-    Two trunks whose y spans overlap keep TRACK_SPACE between pads."""
+    the longest, each at the free x nearest the middle of its terminals; the
+    nets of a mirrored pair together, at x and -x, and each net of twins at
+    an x where -x is free as well, for a second trunk there (returned under
+    (net, "twin")). Two trunks whose y spans overlap keep TRACK_SPACE
+    between pads."""
+    partner = {}
+    for first, second in MIRRORED:
+        if first in nets and second in nets:
+            partner[first], partner[second] = second, first
     order = sorted(nets, key=lambda net: (spans(nets[net], 0)[1] - spans(nets[net], 0)[0],
                                           -(max(map(via_y, nets[net])) -
                                             min(map(via_y, nets[net]))), net))
     taken = list(blockages)
     result = {}
+
+    def extent(net):
+        return (min(map(via_y, nets[net])) - 900, max(map(via_y, nets[net])) + 900)
+
     for net in order:
-        terminals = nets[net]
+        if net in result:
+            continue
         width = widths.get(net, TRUNK_WIDTH)
-        y0 = min(map(via_y, terminals)) - 900
-        y1 = max(map(via_y, terminals)) + 900
-        low, high = spans(terminals, width)
-        if low > high:
-            raise RouteError(f"net {net}: its fixed terminals share no x")
-        if low == -10**9:
-            low, high = x_range
-            centre = sum(t.rect.cx for t in terminals) / len(terminals)
-        else:
-            centre = (low + high) / 2
-        candidates = sorted(range(snap_down(low), snap_down(high) + 1, 5),
-                            key=lambda x: (abs(x - centre), x))
-        if high - low > 4 * TRACK_STEP:
-            candidates = [x for x in candidates if x % TRACK_STEP == 0] or candidates
-        for x in candidates:
+        y0, y1 = extent(net)
+        other = partner.get(net)
+        if net in twins:
             reach = half_width(width)
-            if all(other_net == net or y1 < oy0 or y0 > oy1 or
-                   x + reach + clearance(net, other_net) <= ox0 or
-                   x - reach - clearance(net, other_net) >= ox1
-                   for ox0, ox1, oy0, oy1, other_net in taken):
+            x = next((x for x in candidates(net, nets[net], x_range)
+                      if abs(x) >= reach + TRACK_SPACE // 2 and free(net, x, width, y0, y1, taken)
+                      and free(net, -x, width, y0, y1, taken)), None)
+            if x is None:
+                raise RouteError(f"net {net}: no free pair of mirrored tracks for it and its twin")
+            result[net], result[(net, "twin")] = x, -x
+            taken.append((x - reach, x + reach, y0, y1, net))
+            taken.append((-x - reach, -x + reach, y0, y1, net))
+            continue
+        if other is None:
+            x = next((x for x in candidates(net, nets[net], x_range)
+                      if free(net, x, width, y0, y1, taken)), None)
+            if x is None:
+                raise RouteError(f"net {net}: no free track")
+            result[net] = x
+            taken.append((x - half_width(width), x + half_width(width), y0, y1, net))
+            continue
+
+        # a mirrored pair: net at x, its partner at -x, clear of each other
+        oy0, oy1 = extent(other)
+        allowed = set(candidates(other, nets[other], x_range))
+        reach = half_width(width)
+        for x in candidates(net, nets[net], x_range):
+            if (-x in allowed and abs(x) >= reach + TRACK_SPACE // 2 and
+                    free(net, x, width, y0, y1, taken) and
+                    free(other, -x, width, oy0, oy1, taken)):
                 break
         else:
-            raise RouteError(f"net {net}: no free track")
-        result[net] = x
+            raise RouteError(f"nets {net} and {other}: no free pair of mirrored tracks")
+        result[net], result[other] = x, -x
         taken.append((x - reach, x + reach, y0, y1, net))
+        taken.append((-x - reach, -x + reach, oy0, oy1, other))
     return result
 
 
@@ -233,9 +334,13 @@ def trunk(cell, x, terminals, width):
     return run(cell, "met3", (x, low), (x, high), width=width)
 
 
-def route(cell, placed, extra=(), widths=None, blockages=(), x_range=None):
+def route(cell, placed, extra=(), widths=None, blockages=(), x_range=None, zone=False,
+          twins=()):
     """Join the terminals of every net of the placed rows by one trunk each;
-    returns each net's trunk"""
+    returns each net's trunk. With zone, the clock trunks keep to the
+    axis between two vss shields. Each net of twins has a second trunk at
+    the mirror image of its first, through every terminal that stretches,
+    so that both halves reach that net alike."""
     nets = {}
     for item in placed:
         for terminal in item.terminals():
@@ -251,10 +356,33 @@ def route(cell, placed, extra=(), widths=None, blockages=(), x_range=None):
         if bodies is not None:
             band = bodies.moved(item.dx, item.dy)
             blockages.append((band.x0, band.x1, band.y0, band.y1, None))
+    shields = []
+    if zone:
+        ys = [via_y(terminal) for net in CLOCKS & set(nets) for terminal in nets[net]]
+        y0, y1 = min(ys) - 900, max(ys) + 900
+        # other trunks also keep APART from the ends of the clock trunks
+        blockages.append((-ZONE, ZONE, y0 - APART, y1 + APART, ZONE_NET))
+        sides = [terminal for terminal in nets["vss"] if terminal.layer == "met1" and
+                 y0 <= via_y(terminal) <= y1]
+        if not sides:
+            raise RouteError("no vss ring side among the clock rows to hold the shields")
+        for sign in (-1, 1):
+            x = sign * (ZONE - SHIELD_WIDTH // 2)
+            blockages.append((x - SHIELD_WIDTH // 2, x + SHIELD_WIDTH // 2, y0, y1, "vss"))
+            shields.append((x, sides))
     box = cell.bbox()
     x_range = x_range or (box.x0 - AROUND, box.x1 + AROUND)
-    xs = tracks(nets, widths, blockages, x_range)
-    return {net: trunk(cell, xs[net], nets[net], widths.get(net, TRUNK_WIDTH)) for net in sorted(nets)}
+    xs = tracks(nets, widths, blockages, x_range, twins)
+    trunks = {net: trunk(cell, xs[net], nets[net], widths.get(net, TRUNK_WIDTH))
+              for net in sorted(nets)}
+    for net in twins:
+        stretching = [terminal for terminal in nets[net] if terminal.stretch]
+        if not stretching:
+            raise RouteError(f"net {net}: no terminal that stretches for its twin trunk")
+        trunk(cell, xs[(net, "twin")], stretching, widths.get(net, TRUNK_WIDTH))
+    for x, sides in shields:
+        trunk(cell, x, sides, SHIELD_WIDTH)
+    return trunks
 
 
 def label(cell, name, trunks):
@@ -367,35 +495,16 @@ def amp(sizes):
     add(row("amp_m1", "pfet", devices["m1"], groups(halves(m1 // 2), specs), "vdd",
             {"m1p": "vdd", "m1n": "vdd"}), "xm1")
 
-    # S1 of both halves ABBA, with each half-size dummy beside its own G
-    s1 = [Unit("s1dp", "gp", "ck1b", "gp", "s"), Unit("s1p", "gp", "ck1", "dp"),
-          Unit("s1n", "dn", "ck1", "gn"), Unit("s1n", "gn", "ck1", "dn"),
-          Unit("s1p", "dp", "ck1", "gp"), Unit("s1dn", "gn", "ck1b", "gn", "s")]
-    add(row("amp_s1", "nfet", devices["s1"], s1, "vss",
-            {"s1p": "gp", "s1dp": "gp", "s1n": "gn", "s1dn": "gn"}), "xs1")
-
-    # NMOS mirror from vbn: M2, the X reserve sinks, the clamp and M4 bias legs
-    fingers = {"m2p": devices["m2"]["nf"], "m2n": devices["m2"]["nf"],
-               "mxsp": devices["mx_sink"]["nf"], "mxsn": devices["mx_sink"]["nf"],
-               "mrn": devices["mrn"]["nf"], "mb3": devices["mb3"]["nf"]}
-    order = palindrome(half_row(fingers), ["mbn"] * (devices["mbn"]["nf"] // 2))
-    drains = {"m2p": "vop", "m2n": "von", "mxsp": "xsp", "mxsn": "xsn",
-              "mrn": "vclamp", "mb3": "vb4", "mbn": "vbn"}
-    specs = {name: (name, "vss", "vbn", drain, "n") for name, drain in drains.items()}
-    add(row("amp_vbn", "nfet", devices["m2"], groups(order, specs), "vss",
-            {name: "vss" for name in drains}), "xvbn")
-
-    # S2 of both halves ABBA on a shared vclamp, each dummy on its own D
-    s2 = [Unit("s2dp", "dp", "ck2b", "dp", "s"), Unit("s2p", "dp", "ck2", "vclamp"),
-          Unit("s2n", "vclamp", "ck2", "dn"), Unit("s2n", "dn", "ck2", "vclamp"),
-          Unit("s2p", "vclamp", "ck2", "dp"), Unit("s2dn", "dn", "ck2b", "dn", "s")]
-    add(row("amp_s2", "nfet", devices["s2"], s2, "vss",
-            {"s2p": "vclamp", "s2dp": "dp", "s2n": "vclamp", "s2dn": "dn"}), "xs2")
-
-    # vclamp replica load
-    add(row("amp_clamp", "pfet", devices["mrc"],
-            units("mrc", "vdd", "vclamp", "vclamp", devices["mrc"]["nf"]), "vdd",
-            {"mrc": "vdd"}), "xrc")
+    # S1 of both halves in common centroid, every finger on an island of its
+    # own; the dummies at one end, so that ck1 and ck1b each reach the row in
+    # one gate bar from the clock rows below, and the G strips in the middle
+    s1 = [Unit("s1dp", "gp", "ck1b", "gp", "s"), Unit("s1dn", "gn", "ck1b", "gn", "s"),
+          Unit("s1p", "dp", "ck1", "gp", "s"), Unit("s1n", "gn", "ck1", "dn", "s"),
+          Unit("s1n", "dn", "ck1", "gn", "s"), Unit("s1p", "dp", "ck1", "gp", "s")]
+    s1_row = row("amp_s1", "nfet", devices["s1"], s1, "vss",
+                 {"s1p": "gp", "s1dp": "gp", "s1n": "gn", "s1dn": "gn"},
+                 cut_all=True, strip_order=["dp", "gp", "gn", "dn", "vss"])
+    add(s1_row, "xs1")
 
     # clock generator: one finger per island, so that every gate gets a trunk
     def clock(kind, rail):
@@ -409,17 +518,56 @@ def amp(sizes):
                           {unit.device: rail for unit in fingers}, cut_all=True)
         cell.nets = {node: node for device in cell.devices for node in device.nodes}
         return cell
+    generator = clock("nfet", "vss")
+    middle = (generator.bbox().x0 + generator.bbox().x1) / 2
+    bars = {terminal.net: terminal.rect.cx - middle for terminal in generator.terminals
+            if not terminal.stretch}
+    # ck1b and ck2b have no gate in the generator: their trunks take the
+    # track one finger pitch outside trk's
+    spare = 2 * bars["trk"] - bars["trkb"]
+    s1_row.align = ("ck1b", spare)
     add(clock("pfet", "vdd"), "xckp")
-    add(clock("nfet", "vss"), "xckn")
+    add(generator, "xckn")
     add(row("amp_delay_p", "pfet", devices["dlyp"], [Unit("i4p", "vdd", "trkb", "dl1")], "vdd",
             {"i4p": "vdd"}), "xdlp")
     add(row("amp_delay_n", "nfet", devices["dlyn"], [Unit("i4n", "vss", "trkb", "dl1")], "vss",
             {"i4n": "vss"}), "xdln")
 
-    # X reserve switches
+    # S2 and its dummy, six fingers a half in common centroid on islands of
+    # their own, gate bars up towards the clock rows; vss shields the D strips
+    # from the bars
+    s2 = [Unit(f"s2d{half}", f"d{half}", "ck2b", f"d{half}") for half in "pnpn"]
+    s2 += [Unit(f"s2{half}", f"d{half}", "ck2", "vclamp") for half in "pnnpnpnp"]
+    s2[4] = Unit("s2p", "vclamp", "ck2", "dp")
+    s2_row = row("amp_s2", "nfet", devices["s2"], s2, "vss",
+                 {"s2p": "vclamp", "s2dp": "dp", "s2n": "vclamp", "s2dn": "dn"},
+                 cut_all=True, strip_order=["vss", "dp", "vclamp", "dn", "vss"])
+    s2_row.align = ("ck2b", spare)
+    add(s2_row, "xs2")
+
+    # X reserve switches ABBA, each finger on an island of its own
     sx = [Unit("sxp", "xp", "ck2", "xsp"), Unit("sxn", "xsn", "ck2", "xn"),
-          Unit("sxn", "xn", "ck2", "xsn"), Unit("sxp", "xsp", "ck2", "xp")]
-    add(row("amp_sx", "nfet", devices["sx"], sx, "vss", {"sxp": "xp", "sxn": "xn"}), "xsx")
+          Unit("sxn", "xn", "ck2", "xsn"), Unit("sxp", "xp", "ck2", "xsp")]
+    add(row("amp_sx", "nfet", devices["sx"], sx, "vss", {"sxp": "xp", "sxn": "xn"},
+            cut_all=True, strip_order=["vss", "xp", "xsp", "xsn", "xn", "vss"]), "xsx")
+
+    # NMOS mirror from vbn: M2, the X reserve sinks, the clamp and M4 bias legs
+    fingers = {"m2p": devices["m2"]["nf"], "m2n": devices["m2"]["nf"],
+               "mxsp": devices["mx_sink"]["nf"], "mxsn": devices["mx_sink"]["nf"],
+               "mrn": devices["mrn"]["nf"], "mb3": devices["mb3"]["nf"]}
+    order = palindrome(half_row(fingers), ["mbn"] * (devices["mbn"]["nf"] // 2))
+    drains = {"m2p": "vop", "m2n": "von", "mxsp": "xsp", "mxsn": "xsn",
+              "mrn": "vclamp", "mb3": "vb4", "mbn": "vbn"}
+    # the n half's gates below the row, so that vbn runs beside both halves alike
+    specs = {name: (name, "vss", "vbn", drain, "s" if name in ("m2n", "mxsn") else "n")
+             for name, drain in drains.items()}
+    add(row("amp_vbn", "nfet", devices["m2"], groups(order, specs), "vss",
+            {name: "vss" for name in drains}), "xvbn")
+
+    # vclamp replica load
+    add(row("amp_clamp", "pfet", devices["mrc"],
+            units("mrc", "vdd", "vclamp", "vclamp", devices["mrc"]["nf"]), "vdd",
+            {"mrc": "vdd"}), "xrc")
 
     # X replicas and M12 of both halves
     specs = {"p": ("m12xp", "vdd", "bp", "xsp", "n"), "n": ("m12xn", "vdd", "bn", "xsn", "s")}
@@ -431,7 +579,7 @@ def amp(sizes):
             "vss", {"m12p": "xp", "m12n": "xn"}), "xm12")
 
     # M4 loads and their diode, in three rows
-    specs = {"p": ("m4p", "n4p", "vb4", "dp", "n"), "n": ("m4n", "n4n", "vb4", "dn", "n"),
+    specs = {"p": ("m4p", "n4p", "vb4", "dp", "n"), "n": ("m4n", "n4n", "vb4", "dn", "s"),
              "d": ("mp4", "np4", "vb4", "vb4", "n")}
     plans = [palindrome(["p", "n", "p", "n", "d"], [("d", 1)]),
              palindrome(["n", "p", "n", "p", "d"]),
@@ -441,9 +589,13 @@ def amp(sizes):
                 {"m4p": "n4p", "m4n": "n4n", "mp4": "np4"}), f"xm4_{index}")
 
     # bias and load resistors
-    add(resistors("amp_rbias", res["rbs"], interleave({"a": 6, "b": 6, "c": 4, "d": 2, "e": 2}),
+    # M4's degeneration d (n4p) and e (n4n) in the middle, d e e d, so that
+    # the two share a centroid; with two units each they cannot also be
+    # mirror images, so n4p's end is the unit left of the axis and n4n's
+    # the one right of it (their lines differ by one unit pitch)
+    add(resistors("amp_rbias", res["rbs"], "abcabacb" + "deed" + "bcababca",
                   {"a": ("nbs", "vss"), "b": ("nb2", "vss"), "c": ("vdd", "np4"),
-                   "d": ("vdd", "n4p"), "e": ("vdd", "n4n")}), "xrb")
+                   "d": ("n4p", "vdd"), "e": ("vdd", "n4n")}), "xrb")
 
     # local amplifiers of X, one row a half
     for half, other in (("p", "n"), ("n", "p")):
@@ -491,7 +643,7 @@ def amp(sizes):
     add(resistors("amp_rxf", res["rxf"], "abba", {"a": ("xp", "xfp"), "b": ("xn", "xfn")}), "xrx")
 
     # X sinks in four rows, alternating which half starts (2D common centroid)
-    specs = {"p": ("msinkp", "nsp", "vcntl", "xp", "n"), "n": ("msinkn", "nsn", "vcntl", "xn", "n")}
+    specs = {"p": ("msinkp", "nsp", "vcntl", "xp", "n"), "n": ("msinkn", "nsn", "vcntl", "xn", "s")}
     total = devices["msink"]["nf"] // 2
     counts = [total // 4 + (1 if index < total % 4 else 0) for index in range(4)]
     for index, count in enumerate(counts):
@@ -504,12 +656,21 @@ def amp(sizes):
             split_pair(("mbs", "ibias", "ibias", "nbs"), ("mb2", "vbp", "ibias", "nb2")), "vss",
             {"mbs": "nbs", "mb2": "nb2"}), "xib")
 
-    # sink degeneration: six strings of four a half, interleaved
-    strings = res["rsink"]["parallel"]
+    # sink degeneration: six strings of four a half. The n half's units are
+    # the mirror image of the p half's (order[-1 - i] is the partner of
+    # order[i]) and each string starts where its partner ends, so that the
+    # nsn line is the mirror image of the nsp line; each pair of strings
+    # keeps a common centroid (p n n p in each half).
+    strings, series = res["rsink"]["parallel"], res["rsink"]["series"]
+    if series % 4:
+        raise ValueError(f"rsink takes a multiple of four units in series, not {series}")
     letters = "abcdefghijkl"[:2 * strings]
-    base = "".join(p + n for p, n in zip(letters[:strings], letters[strings:]))
-    order = (base + base[::-1]) * (res["rsink"]["series"] // 2)
-    ends = {letter: ("nsp" if index < strings else "nsn", "vss") for index, letter in enumerate(letters)}
+    partner = {p: n for p, n in zip(letters[:strings], letters[strings:])}
+    partner.update({n: p for p, n in list(partner.items())})
+    order = mirrored("".join((p + partner[p] * 2 + p) * (series // 4) for p in letters[:strings]),
+                     partner)
+    ends = {letter: ("nsp", "vss") if index < strings else ("vss", "nsn")
+            for index, letter in enumerate(letters)}
     add(resistors("amp_rsink", res["rsink"], order, ends, ends_at="top"), "xrs")
 
     # Cc of each half, side by side on top, and Rc under them
@@ -528,8 +689,13 @@ def amp(sizes):
     for item in caps:
         plate = item.child.blockage.moved(item.dx, item.dy).grow(CAP_SPACE - TRACK_SPACE)
         blockages.append((plate.x0, plate.x1, plate.y0, plate.y1, item.net("bottom")))
+    # vss and vdd each on two trunks mirrored about the axis: with one trunk
+    # on one side, the half whose sink degeneration ends lie on the other
+    # side reached vss through more of the ring (the wire-resistance
+    # assembly of commit d5d0cca: -0.94 mV of offset, 0.006 mV with the
+    # amplifier's vss wiring taken out)
     trunks = route(cell, placed + caps, widths={"vdd": POWER_WIDTH, "vss": POWER_WIDTH},
-                   blockages=blockages)
+                   blockages=blockages, zone=True, twins=("vss", "vdd"))
     label(cell, "sh_tia_amp", trunks)
     by_prefix = {item.prefix: item for item in placed}
     cell.matched = [
@@ -592,10 +758,17 @@ def write_matched(cell, folder):
 def rnet(sizes):
     res = sizes["resistors"]
     cell = Cell("sh_tia_rnet")
-    # 2R1 (a, b) and R1 (c, d) of both halves, mirrored about the middle
-    half = "abcbad" * (res["r2r1"]["series"] // 4)
-    wide = resistors("rnet_wide", res["r1"], half + half[::-1],
-                     {"a": ("vip", "xp"), "b": ("vin", "xn"), "c": ("vop", "xp"), "d": ("von", "xn")})
+    # 2R1 (a, b) and R1 (c, d): the n half's units are the mirror image of
+    # the p half's (order[-1 - i] is the partner of order[i]) and each n
+    # resistor starts where its partner ends, so that every end line of the
+    # n half is the mirror image of the p half's. In each half a and b, and
+    # c and d, have equal sums of places, so all four share one centroid.
+    if res["r2r1"]["series"] % 8 or res["r2r1"]["series"] != 2 * res["r1"]["series"]:
+        raise ValueError("2R1 takes a multiple of eight units and twice R1's")
+    partner = {"a": "b", "b": "a", "c": "d", "d": "c"}
+    order = mirrored(("abcbad" + "dabcba") * (res["r2r1"]["series"] // 8), partner)
+    wide = resistors("rnet_wide", res["r1"], order,
+                     {"a": ("vip", "xp"), "b": ("xn", "vin"), "c": ("vop", "xp"), "d": ("xn", "von")})
     # CM sense, each half's string the mirror image of the other's
     count = res["rsense"]["series"]
     sense = "ef" * (count // 2) + "e" + "g" * res["rsense_bottom"]["series"] + "f" + "ef" * (count // 2)
