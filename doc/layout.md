@@ -32,7 +32,14 @@ every matched pair lies mirrored or interleaved with the n half about it.
 
 Inside a row the metal is met1 and met2. Each diffusion net has a met2 strip
 along the row, each gate net a met2 line over its gate bars, and the ring is
-met1. Between rows every net has one vertical met3 trunk. Strips, gate lines
+met1. The strip of a p-half net lies as far from the top of its row as the
+strip of its n-half twin from the bottom, and in rows that hold both halves
+the gates of the n half are contacted below the row where those of the p
+half are contacted above, so that both halves of a row see the same metal
+around them. Between rows every net has one vertical met3 trunk, and the
+trunks of each p and n pair stand at x and -x; in the amplifier vss and
+vdd each have a second trunk at the mirror image of the first, joined to
+the same ring sides, so that both halves reach the supplies alike. Strips, gate lines
 and ring sides are carried along their own metal to the trunk, and a via
 stack joins them there. The units of a resistor array are linked on
 their heads and beyond them, and every end of a resistor is brought out
@@ -62,8 +69,9 @@ half its width in ABBA order, which LVS merges back into one device.
 |---|---|---|
 | M1 of both halves | one, 40 fingers | groups of two p n n p ..., G of the p half contacted above the row, of the n half below |
 | M2, hold-reserve sinks, vclamp leg, M4 bias leg | one NMOS row on vbn | palindrome around the diode mbn |
-| S1, S2 | one row each | ABBA of single fingers, each half-size dummy beside its own G (S1) or D (S2) |
-| hold-reserve switches | one row | ABBA of single fingers |
+| S1 | one row | the two dummies, then p n n p; every finger on its own island |
+| S2 with its dummy | one row | dummies p n p n, then p n n p n p n p (4 fingers and a 2-finger dummy a half); every finger on its own island |
+| hold-reserve switches | one row | p n n p, every finger on its own island |
 | M12, M12x | one row each | p n n p ... |
 | M4 with its diode | three rows | palindromes; the diode's odd finger in the middle of the first |
 | sinks | four rows | p n n p ..., alternate rows starting with the other half |
@@ -75,12 +83,25 @@ half its width in ABBA order, which LVS merges back into one device.
 
 The resistors come from unit arrays of one width each, with a dummy unit at
 each end. R1 and 2R1 of both halves share one array of 48 units of
-2.85 um x 20 um, in the order abcbad repeated and then mirrored (a and b
-2R1, c and d R1, of the p and n halves). The sense strings of the two halves
-are mirror images of each other about the two units to vss, and the
-reference divider spreads its 5 bottom units and its middle unit evenly
-through the 34 top units. The 24 sink units of each half are interleaved
-with the other half's and mirrored about the middle of their array.
+2.85 um x 20 um: the first 24 are abcbad dabcba twice (a 2R1 and c R1 of
+the p half, b and d of the n half), and the last 24 are the first 24
+reversed with each p resistor put for its n twin, so that the n half's
+units and its end lines are the mirror images of the p half's and all
+four resistors share the array's centre as their centroid. The sense
+strings of the two halves are mirror images of each other about the two
+units to vss (their end lines are not: both vs ends lie at the left end
+and the vop and von ends side by side at the right, which was left as it
+is: by hand those strings carry a few microamperes through some hundred
+kilohms), and the reference divider spreads its 5 bottom units and its
+middle unit evenly through the 34 top units. The 24 sink degeneration
+units of each half (six strings of four) are drawn the same way as R1 and
+2R1: p n n p for each pair of strings in the first half of the array, the
+mirror image with the halves swapped in the second, each pair of strings
+on one centroid. M4's two degeneration resistors (two units each) stand
+d e e d in the middle of the bias array, on one centroid; two units each
+cannot also lie at mirrored places, so the n4p end is the unit left of
+the axis and the n4n end the unit right of it, and their lines to the
+trunks differ by one unit pitch (3.35 um).
 
 ## Floorplan of the amplifier
 
@@ -91,23 +112,33 @@ From the top:
 | Cc of the p half (left) and of the n half (right), mirror images about the axis | the top plate (through Rc to G) is met4 and the bottom plate, the output, is met3; nothing else runs above them |
 | Rc | short runs from Rc to G and to the top plate |
 | M1, then S1 | G joins Rc, M1 and S1 within three rows, so that its trunks are short |
-| NMOS mirror on vbn | M2 shares its output with M1 |
-| S2, vclamp diode | S2 clamps D to vclamp |
-| clock generator | below the switches it drives; G and the Cc top plate are above it |
-| hold-reserve switches, M12x, M12, M4 | the first stage, around D and X |
+| clock generator and delay | between the switches that it drives: ck1 and ck1b reach S1 above, ck2 and ck2b S2 and the hold-reserve switches below |
+| S2, hold-reserve switches | S2 clamps D to vclamp, the reserve switch joins X to xs |
+| NMOS mirror on vbn, vclamp diode | M2 shares its output with M1; vbn is kept out of the clocks' rows |
+| M12x, M12, M4 | the first stage, around D and X |
 | bias and load resistors, local amplifiers, PMOS bias mirror | |
 | servo pairs, loads and capacitors, the X filter resistors | the slow loop, away from the fast nodes |
 | sinks, their degeneration, the ibias mirror | the largest matched devices at the bottom |
 
-Every clock trunk (trk, its inverse, ck1, ck2, their inverses, the delay
-node) keeps 3 um from the trunks of the quiet nets wherever their spans
-overlap, where a trunk's rule is otherwise 0.3 um, so that a clock edge
-reaches them only through the switches themselves. The quiet nets are G,
-the Cc top plates, D, X and xs of both halves (the architecture's
-Floorplan) and vbn, the gate line of the NMOS mirror, which the drift
-trace below named. Inside the rows the clock gate lines still run beside
-other strips; the architecture's wish that the halves see each clock
-within 0.05 fF is not met yet (issue 17).
+The clock trunks (trk, its inverse, ck1, ck2, their inverses, the delay
+node) run along the axis, within 6 um of it, from the clock generator to
+the gate bars of the switch rows next to it, and a met3 vss line on each
+side of them shields the trunks outside. No other trunk enters that band
+where the clocks run, or within 3 um of their ends, and the trunks of the
+quiet nets (G, the Cc top plates, D, X and xs of both halves, as the
+architecture's Floorplan names them, and vbn, which the drift trace below
+named) keep 3 um from every clock trunk and from every trunk that has no
+mirror image. In each switch row the gate bars face the clock generator,
+so that no clock trunk crosses a strip, and the two gate nets of S1 and
+of S2 (switch and dummy) each reach their row in one bar. In the
+extraction a diffusion column at an end of a gate bar couples less to that
+clock than a column between two of its fingers: with the p fingers at the
+ends of the reserve switches' row, ck2 reached xp with 0.138 fF and xn with
+0.199 fF, and with the n fingers at the ends, 0.202 and 0.136 fF
+(`make check-coupling` on trial drawings while this floorplan was made).
+The nets at the ends of each bar are therefore chosen in pairs: vclamp at both ends of S2's bar, dp at one end and dn at
+the other of its dummies' bar, D at one end of S1's bar and G at the
+other, X at one end and xs at the other of the reserve switches'.
 
 The CMFB is three rows: the tail source, the input pair in its own n-well,
 and the NMOS load. The resistor network is three arrays: R1 and 2R1 at the
@@ -115,25 +146,23 @@ top, the reference divider, and the sense strings.
 
 ## Figures
 
-The figures below come from the CI run of commit a965d3d on a fresh clone,
-on two cores, on 2026-12-24 (1,950 s for the whole of `.ci/run`), except
-where a line names another run. The drawing has not changed since commit
-b7491b6 (clock trunks 3 um from the quiet nets).
+The figures below come from the CI run of commit 9ba629a on a fresh clone,
+on two cores, on 2026-12-25 (1,708 s for the whole of `.ci/run`, while
+`make assembled` ran on six other cores of the machine), except where a
+line names another run.
 
 ### Sign-off of the sub-cells
 
 | Cell | DRC (KLayout and Magic) | LVS devices | Wiring capacitance | Area (um2) | Budget (um2) |
 |---|---|---|---|---|---|
-| sh_tia_amp | no violation | 692 (parallel ones as one) | 6,620 fF | 108,110 | about 6,300 plus the sinks' matching area |
-| sh_tia_cmfb | no violation | 7 | 49 fF | 452 | 600 |
-| sh_tia_rnet | no violation | 104 | 270 fF | 20,395 | 3,800 |
+| sh_tia_amp | no violation | 698 (parallel ones as one) | 6,840 fF | 106,650 | about 6,300 plus the sinks' matching area |
+| sh_tia_cmfb | no violation | 7 | 50 fF | 452 | 600 |
+| sh_tia_rnet | no violation | 104 | 269 fF | 20,395 | 3,800 |
 
 The budget column is the architecture's area budget for the parts in each
 cell, with rings and wiring (3,500 um2 for the whole block) not shared
 out. The amplifier misses its budget by far, and the resistor network by
-five times. The amplifier grew by 3,055 um2 and the resistor network by
-897 um2 when the resistor ends were brought out past their link tracks and
-the trunks kept off the resistor bodies. The rows and arrays of the amplifier cover 35,700 um2 between
+five times. The rows and arrays of the amplifier cover 35,700 um2 between
 them, a third of its bounding box: the floorplan is a single column as wide
 as its widest row (the servo load, 206 um), and most of the area is empty
 beside the narrow rows of the upper half. The resistor network stacks an
@@ -148,27 +177,32 @@ and capacitance) and break the loop between them.
 
 | Row | Limit | Corner | Extracted | Schematic | size.py |
 |---|---|---|---|---|---|
-| pm_dm | at least 55 deg | tt | 75.1 | 79.7 | 81.4 |
-| | | ss_125c_1v62 | 75.0 | 80.3 | 82.8 |
-| | | ff_m40c_1v98 | 73.0 | 77.8 | 79.0 |
+| pm_dm | at least 55 deg | tt | 75.6 | 79.7 | 81.4 |
+| | | ss_125c_1v62 | 75.7 | 80.3 | 82.8 |
+| | | ff_m40c_1v98 | 73.5 | 77.8 | 79.0 |
 | pm_cm | at least 45 deg | tt | 85.7 | 86.0 | 88.4 |
 | | | ss_125c_1v62 | 85.9 | 86.1 | 88.2 |
 | | | ff_m40c_1v98 | 85.5 | 85.9 | 88.5 |
 
-The schematic column is from the CI run of commit cf267f9, before the
-layout. The differential crossover moves from 7.38, 5.54 and 10.0 MHz on
-the schematic to 6.95, 5.30 and 9.32 MHz on the extraction, and the phase
-margin falls by 4.6 to 5.3 deg. A lower crossover alone would raise the
-margin, so the loss is phase added below the crossover. The extraction puts
-178 fF (dp and dn each) of wiring on the first-stage outputs D, whose
-trunks run through the S1, S2, M12 and M4 rows, and 283 fF (xp) and 286 fF
-(xn) on the X nodes, which move the poles of both nodes down. These are the
-sums of the capacitors between each net's pieces and other nets in the
-extracted netlist (`build/signoff/sh_tia/netlists/sh_tia_amp.spice` of
-that CI run), read with the netlist reader of `make cc` from a few lines of
-Python typed at a prompt, not committed. No run took the two nodes' wiring
-out one at a time for pm_dm, so how the 5 deg divides between D and X is
-not measured. The CMFB loop changes by under 0.5 deg.
+The schematic column is from the schematic run of `make assembled` on
+commit 9ba629a (it reads the same to 0.1 deg as the CI run of commit
+cf267f9, before the layout). The differential crossover moves from 7.39,
+5.55 and 10.0 MHz on the schematic to 6.96, 5.29 and 9.33 MHz on the
+extraction, and the phase margin falls by 4.1 to 4.6 deg. A lower crossover
+alone would raise the margin, so the loss is phase added below the
+crossover. The extraction puts 150 fF (dp and dn each) of wiring on the
+first-stage outputs D and 248 fF (xp) and 247 fF (xn) on the X nodes,
+which move the poles of both nodes down. These are the sums of the
+capacitors between each net's pieces and other nets in the extracted
+netlist (`build/signoff/sh_tia/netlists/sh_tia_amp.spice` of that CI run),
+read with a scratch script of a few lines on the netlist reader of
+`make cc`, not committed. On the drawing before the halves were
+mirrored (CI run of commit a965d3d) D carried 178 fF and X 283 and 286 fF,
+and the margin was 75.1, 75.0 and 73.0 deg; the 0.5 to 0.7 deg gained is in the
+same direction as the 28 fF taken off D and the 35 to 39 fF off X. No run took
+the two nodes' wiring out one at a time for pm_dm, so how the loss
+divides between D and X is not measured. The CMFB loop changes by under
+0.5 deg.
 
 ### Cc after extraction
 
@@ -176,145 +210,238 @@ not measured. The CMFB loop changes by under 0.5 deg.
 
 | Half | MiM units | MiM model (pF) | Wiring, top to bottom (fF) | Total (pF) | sizes.json (pF) | Bottom plate to substrate (fF) | Top plate to ground (fF) |
 |---|---|---|---|---|---|---|---|
-| p | 4 | 1.0306 | 50.2 | 1.0808 | 1.031 | 21.1 | 6.6 |
-| n | 4 | 1.0306 | 50.2 | 1.0808 | 1.031 | 19.8 | 6.8 |
+| p | 4 | 1.0306 | 50.2 | 1.0808 | 1.031 | 31.6 | 6.6 |
+| n | 4 | 1.0306 | 50.2 | 1.0808 | 1.031 | 24.1 | 6.8 |
 
 The MiM part agrees with sizes.json to 0.05 %. The wiring between the plates
 is close to the 42.2 fF that the same extraction adds over the four units of
 the reference cell coif_mim1p, which `signoff/pending` lists as a reading
 of the tool (coif:spec:mim_cap); the other 8 fF were not traced. At the high and low passives the totals are 1.219 pF and
-0.952 pF a half. Since the two halves of Cc were drawn as mirror images
-(commit 39c2e3d) the wiring between the plates is the same in both; the
-bottom plates (the outputs) still differ by 1.3 fF between the halves and
-the top plates by 0.2 fF, and where that sits was not traced.
+0.952 pF a half. The plates, their tabs and their trunks are mirror
+images about the axis (met3 above the rows, met4, capm and via3 each equal
+to their own reflection in the drawing), so the wiring between the plates
+is the same in both halves. The bottom plates (the outputs) read 31.6 and
+24.1 fF to ground, but in all 113.2 fF (vop) and 113.8 fF (von): in the
+row of the NMOS mirror the strip of von lies beside vclamp, 7.7 fF, where
+the strip of vop lies beside vss. The top plates differ by 0.2 fF, which
+was not traced.
 
 ### Matched groups
 
-`make check-centroid` passes on 23 of the 24 matched groups. S2 fails: its
-drain net D carries S2 and its half-size dummy, three fingers of equal
-width a side, and three fingers a side cannot share a centroid in one row
-(dp at -638 nm, dn at 265 nm from the axis). `make check-rings` passes on
-all three sub-cells (36 rings in the amplifier, 3 in each of the others).
-These two were run on the fresh clone of that CI run after it ended.
-S2 is listed in `signoff/pending` (layout:centroid:amp_s2), and since
-commit 7c7fc19 `make test` runs both checks, so that CI fails when any
-other group leaves its centroid or a ring opens; S2 counts as a listed
-miss until issue 17 gives it an even finger count a side.
+`make check-centroid` passes on all 24 matched groups, and
+`make check-rings` on all three sub-cells (36 rings in the amplifier, 3 in
+each of the others); `make test` runs both, so CI fails when a group
+leaves its centroid or a ring opens. S2 passes since it took four fingers
+and a two-finger dummy a half (size.py, commit 9c8f439): the dummies'
+drains and the switches' drains of each half then share a centroid in one
+row, which three fingers a side could not.
 
 ### Coupling from the clocks into the halves
 
 `make check-coupling` sums the extracted capacitors between each clock net
-and each quiet net of both halves. In the CI run of commit a965d3d, and
-alike on the capacitance-only extraction of `make assembled`:
+and each quiet net of both halves, and fails when a clock reaches the two
+nets of a pair more than 0.05 fF apart (the architecture's Floorplan) or
+the clocks reach vbn with more than 1 fF in all. In the CI run of commit
+9ba629a (the CI runs of commits e0a2223 and d5d0cca read the same to the
+digits shown),
+beside the CI run of commit a965d3d, before the halves were mirrored
+(fF, p / n):
 
-| Clock | into gp / gn | into dp / dn | into xsp / xsn | into vbn |
-|---|---|---|---|---|
-| ck1 | 0.19 / 0.30 | 0.51 / 0.42 | 0.05 / 0.05 | 0.37 |
-| ck1b | 0.14 / 0.42 | 0.07 / 0.44 | 0.08 / 1.16 | 0.53 |
-| ck2 | 0 / 0 | 1.44 / 0.34 | 0.19 / 0.20 | 0.03 |
-| ck2b | 0 / 0 | 0.45 / 0.31 | 0.82 / 0.00 | 0 |
+| Clock | into gp / gn | into dp / dn | into xp / xn | into xsp / xsn | into vbn |
+|---|---|---|---|---|---|
+| ck1, before | 0.186 / 0.296 | 0.507 / 0.424 | 0 / 0 | 0.053 / 0.053 | 0.374 |
+| ck1, after | 0.108 / 0.139 | 0.108 / 0.140 | 0 / 0 | 0 / 0 | 0 |
+| ck1b, before | 0.135 / 0.415 | 0.075 / 0.435 | 0 / 0 | 0.078 / 1.164 | 0.532 |
+| ck1b, after | 0.097 / 0.100 | 0.006 / 0.017 | 0 / 0 | 0 / 0 | 0 |
+| ck2, before | 0 / 0 | 1.444 / 0.343 | 0.137 / 0.172 | 0.193 / 0.201 | 0.031 |
+| ck2, after | 0 / 0 | 0.369 / 0.348 | 0.166 / 0.199 | 0.177 / 0.204 | 0.001 |
+| ck2b, before | 0 / 0 | 0.450 / 0.313 | 0 / 0 | 0.816 / 0 | 0 |
+| ck2b, after | 0 / 0 | 0.234 / 0.236 | 0 / 0 | 0 / 0 | 0 |
 
-(fF; nothing couples into the Cc top plates, and under 0.2 fF into X). The
-architecture's Floorplan asks the two halves to see each clock within
-0.05 fF; the differences reach 1.1 fF, so that aim is not met and stands
-in `signoff/pending` (layout:sh_tia_amp:clock_halves) for issue 17.
+trk, its inverse and the delay node reach none of these nets with more
+than 0.004 fF before or after, and no clock reaches the Cc top plates. All
+35 pairs now agree within 0.05 fF; the largest differences are 0.033 fF
+(ck2 into X), 0.032 fF (ck1 into D) and 0.031 fF (ck1 into G), against
+1.10 fF before.
+
+The wiring of the two halves is equal as well. The sums of each quiet
+net's capacitors to every other net, before on the capacitance-only
+extraction of `make assembled` on commit a965d3d, after in the CI run of
+commit 9ba629a, read with a scratch script of a few lines that sums them
+with the netlist reader of `make cc` (not committed):
+
+| Net | Before (p / n) | After (p / n) |
+|---|---|---|
+| G (gp / gn) | 30.3 / 28.6 | 31.8 / 30.3 |
+| Cc top plate (cp / cn) | 58.2 / 59.1 | 58.3 / 59.1 |
+| D (dp / dn) | 178.3 / 177.8 | 149.6 / 149.6 |
+| X (xp / xn) | 282.9 / 285.6 | 248.3 / 246.6 |
+| xs (xsp / xsn) | 62.0 / 60.5 | 49.7 / 49.5 |
+| output (vop / von) | 105.0 / 107.4 | 113.2 / 113.8 |
+
+(fF.) G differs by 1.5 fF,
+0.14 % of Cc; its neighbours in the M1 row are the Rc array above and the
+S1 row below, which are not mirror images of each other.
 
 **Pedestal by hand against the assembly.** When the hold starts, ck1 falls
 (S1 is an NMOS switch on ck1) and ck1b rises (its half-size dummy), and G
 is left floating with Cc to the output, so charge put on G moves the held
-output by -dQ/Cc. From the couplings above (more digits: ck1 0.186 /
-0.296 fF, ck1b 0.135 / 0.415 fF into gp / gn), the differential charge on
-gp less gn is ((0.296 - 0.186) - (0.415 - 0.135)) fF x vdd = -0.170 fF x
-vdd, which with Cc = 1.08 pF gives vop - von = +0.283, +0.254 and
-+0.311 mV at tt, ss_125c_1v62 (1.62 V) and ff_m40c_1v98 (1.98 V). The
-pedestal_corners bench on the capacitance-only assembly of `make assembled`
-reads +0.260, +0.211 and +0.327 mV (table below), within 17 % of the hand
-figures; taking the two edges in the same sense would give 0.65 mV at tt.
-The second check is a run: the same bench with only those four capacitors
-(ck1 and ck1b into gp and gn) taken out of the amplifier by `make trace`
-(`TRACE="G_CK1_CORNER=ck1:gp,ck1:gn,ck1b:gp,ck1b:gn"
-TRACE_BENCH="pedestal --samples 0"`, one run a corner, 2026-12-24, on the
-assembly that `make assembled` built from commit a965d3d) reads
--0.0012, +0.0059 and -0.0019 mV at tt, ss_125c_1v62 and ff_m40c_1v98. On
-the capacitance-only assembly the pedestal is that unequal coupling of ck1
-and ck1b into G. The schematic, being symmetric, reads about 1e-8 mV.
+output by -dQ/Cc. The differential charge on gp less gn is
+((C(ck1, gn) - C(ck1, gp)) - (C(ck1b, gn) - C(ck1b, gp))) x vdd. Before,
+that was -0.170 fF x vdd, which with Cc = 1.08 pF gives vop - von =
++0.283, +0.254 and +0.311 mV at tt, ss_125c_1v62 (1.62 V) and
+ff_m40c_1v98 (1.98 V); the capacitance-only assembly read +0.260, +0.211
+and +0.327 mV. After, with the figures above to more digits (ck1 0.1077 /
+0.1390 fF, ck1b 0.0967 / 0.0998 fF), it is +0.0281 fF x vdd, or -0.047,
+-0.042 and -0.052 mV. The capacitance-only assembly of commit e0a2223
+read -0.032, -0.028 and -0.035 mV, and that of commit 9ba629a (table
+below) -0.032, -0.028 and -0.034 mV. With
+those four capacitors taken out by `make trace`
+(`TRACE="G_CK1=ck1:gp,ck1:gn,ck1b:gp,ck1b:gn" TRACE_BENCH="pedestal
+--samples 0"`, one run a corner, 2026-12-25, on the assembly of commit
+e0a2223) the bench
+reads +0.010, +0.006 and +0.018 mV, so the four capacitors account for
+-0.042, -0.034 and -0.052 mV, within 20 % of the hand figures. The rest,
+0.006 to 0.018 mV, comes from elsewhere and was not traced. The schematic,
+being symmetric, reads about 1e-8 mV.
 
-With wire resistance the bench reads -0.312 mV at tt, and with the same
-four capacitors taken out of the wire-resistance netlist (trace.py on
-`build/assembled/rc/sh_tia_amp.spice`, signoff sim of pedestal at tt, the
-same day) it reads -0.572 mV: the coupling into G adds the same +0.26 mV
-there, and some other source of about -0.57 mV comes with the wire
-resistance. It was not traced; unequal delay of the clock edges to the two
-halves' switches through resistive trunks is one candidate, not tested.
+### Offset of the wire-resistance assembly
+
+Before this change the wire-resistance assembly read -0.312 mV at tt, of
+which about -0.57 mV was not traced (the same four capacitors taken out
+left -0.572 mV). After the halves were mirrored (commit e0a2223) it read
++5.66 mV at tt, a DC offset: an operating point of that assembly at tt,
+inputs at mid-supply and trk high, put vop - von at +5.69 mV. Wire resistance on a node
+that carries a half's DC current is in series with that half's devices,
+so a wire longer in one half than in the other is a mismatch. Copies of
+the extracted netlists with the wire resistors of chosen nets set to
+1 mohm, one operating point each at tt (a scratch script, not committed),
+found where it was:
+
+| Layout | Wire resistance taken out | vop - von (mV) |
+|---|---|---|
+| commit e0a2223 | none | +5.69 |
+| | nsp, nsn (the sinks' sources) | +1.87 |
+| | xp, xn | +2.77 |
+| | nsp, nsn, xp, xn | -1.05 |
+| | nsp, nsn, xp, xn, n4p, n4n | -0.38 |
+| | vss; vdd; dp, dn; vcntl; vbn (each alone) | no change |
+| sink and M4 degeneration ends mirrored | none | +1.72 |
+| | xp, xn in the amplifier | +1.71 |
+| | xp, xn in the resistor network | -1.19 |
+| and R1, 2R1 mirrored (commit d5d0cca) | none | -0.94 |
+| | every p and n pair of the amplifier | -0.88 |
+| | n4p, n4n | -0.95 |
+| | vip, vin, vop, von, xp, xn, vs in the resistor network | -0.94 |
+| | vss of the amplifier | +0.006 |
+| | vdd of the amplifier | -1.03 |
+| | the bias nets of the amplifier (vbn, vcntl, vb4, vbp, vclamp, ibias, nbs, nb2, np4, vxref) | -0.93 |
+| and vss, vdd on two trunks mirrored about the axis (commit 9ba629a) | none | -0.40 |
+| | none, with the vss and vdd port labels on the right trunks instead | +0.34 |
+
+The sinks' degeneration had both end lines on the left of its array, so
+the line of the n half, carried to its trunk right of the axis, was about
+54 um long against 33 um for the p half's; M4's degeneration had both of
+its n4 ends right of the axis; and in the resistor network both X ends
+of R1 and 2R1 lay on one side, with the ends on vip, vin, vop and von on
+the other. The sink degeneration and R1 with 2R1 now hold the n half's
+units as the mirror image of the p half's, and each n resistor starts
+where its partner ends, so that every end line of the n half is the
+mirror image of the p half's (tests/test_sh_tia_layout.py checks the end
+lines and the common centroids). Commits d5d0cca and 9ba629a drew M4's
+degeneration that way too, which moved its two resistors 7 units apart
+in centroid; commit 832a49f puts them back on one centroid with their n4
+ends one unit pitch apart from mirrored (the mirror case stays in the
+tests as a listed miss). The figures of this section and of the next are
+from commit 9ba629a, before that last change. That put the sinks' vss ends of the two halves on
+opposite sides of the axis, where the amplifier had one vss trunk, left
+of it: the p half's sink current crossed more of the ring to reach it,
+which the vss line of the table shows. vss and vdd now have a second
+trunk at the mirror image of the first, through the same ring sides. The
+-0.40 mV that remains comes from where the assembly joins the amplifier to
+its supplies: the vss and vdd ports are labels on the left trunks alone,
+so the supply currents of the right half cross the rings to reach them.
+On a scratch copy of commit 9ba629a with the two labels moved to the
+right trunks (not committed), the same operating point read +0.34 mV; the
+mean of the two, -0.03 mV, is what a feed that reaches both trunks alike
+would give if the two effects add linearly, which was not run. How vss
+and vdd reach both trunks is for the top cell's wiring. The
+capacitance-only assembly read 0.0002 mV on the same operating point at
+each step after commit e0a2223 (it was not run on that commit), and the
+pedestal bench of `make assembled` on the wire-resistance assembly of
+commit d5d0cca read -0.970 mV at tt, against -0.94 mV on the operating
+point.
 
 ### Every row on the assembly
 
-`make assembled`, run on commit a965d3d from 21:49 UTC on
-2026-12-24 (`JOBS=6`, on six cores), ran every bench on the three sub-cells
-extracted by `signoff extract`, wired by the schematic's top netlist:
-capacitance alone at the three corners, wire resistance at tt, and the
-schematic in the same run. Its two wire-resistance thd runs were stopped
-by signoff's 20-minute ngspice time-out, so the make ended in an error;
-commit 7a30d07 gives the wire-resistance configuration `patience = 6`, and
-its runs were repeated with that configuration by `signoff sim -j 6
-build/assembled/rc.toml` (the make's own command) from 22:36 to 23:38 the
-same day, the thd runs taking 60 minutes each on one core. The table
-(`python3 blocks/sh_tia/assembled.py table build/assembled`), with the
-limits of the specification:
+`make assembled JOBS=6`, run on commit 9ba629a from 05:46 to 07:04 UTC on
+2026-12-25 on six cores, ran every bench on the three sub-cells extracted
+by `signoff extract`, wired by the schematic's top netlist: capacitance
+alone at the three corners, wire resistance at tt, and the schematic in
+the same run (the rows from `python3 blocks/sh_tia/assembled.py table
+build/assembled`). Beside it, "before" is the `make assembled` run of
+commit a965d3d (2026-12-24, 21:49 UTC, its wire-resistance runs repeated
+from 22:36 to 23:38 with `patience = 6`), before the halves were mirrored.
+The schematic column is the run of commit 9ba629a; on commit a965d3d the
+schematic differed only where S2 took four fingers and a two-finger dummy
+(commit 9c8f439): by up to 2.1 dB of THD, 0.1 ns of settling, 0.001 mV of
+drift and in its mismatch draws (pedestal_offset -6.30 / 6.19 mV).
 
-| Row | Limit | Corner | Schematic | Assembly, capacitance | Assembly, wire resistance |
-|---|---|---|---|---|---|
-| thd_hold | at most -60 dB | tt | -93.0 | -95.9 | -96.1 |
-| | | ss_125c_1v62 | -90.7 | -87.8 | |
-| | | ff_m40c_1v98 | -88.3 | -92.7 | |
-| settling | at most 450 ns | tt | 159.7 | 173.9 | 179.9 |
-| | | ss_125c_1v62 | 190.4 | 234.1 | |
-| | | ff_m40c_1v98 | 138.1 | 146.2 | |
-| pm_dm | at least 55 deg | tt | 79.7 | 74.9 | 75.1 |
-| | | ss_125c_1v62 | 80.3 | 74.9 | |
-| | | ff_m40c_1v98 | 77.8 | 72.7 | |
-| pm_cm | at least 45 deg | tt | 86.0 | 85.8 | 85.7 |
-| | | ss_125c_1v62 | 86.1 | 86.0 | |
-| | | ff_m40c_1v98 | 85.9 | 85.6 | |
-| supply_current | at most 700 uA | tt | 364.4 | 365.1 | 366.1 |
-| | | ss_125c_1v62 | 350.9 | 351.3 | |
-| | | ff_m40c_1v98 | 381.1 | 382.1 | |
-| hold_drift | at most 1 mV | tt | 0.031 | 0.063 | 0.084 |
-| | | ss_125c_1v62 | 0.056 | 0.075 | |
-| | | ff_m40c_1v98 | 0.015 | 0.038 | |
-| pedestal_offset | within 10 mV | tt, mean -/+ 3 sigma of 40 samples | -6.30 / 6.19 | -4.96 / 5.66 | not run |
-| pedestal_corners | within 10 mV | tt | 1.2e-8 | 0.260 | -0.312 |
-| | | ss_125c_1v62 | 1.1e-8 | 0.211 | |
-| | | ff_m40c_1v98 | 1.0e-8 | 0.327 | |
-| hold_isolation (the project's own row) | at most 1 mV | tt | 0.033 | 0.020 | 0.065 |
-| | | ss_125c_1v62 | 0.057 | 0.051 | |
-| | | ff_m40c_1v98 | 0.021 | 0.0065 | |
-| thd_hold_1v5 (stretch) | at most -60 dB | tt, vdd 1.5 V | -95.3 | -95.8 | -93.2 |
-| | | ss_125c_1v62, vdd 1.5 V | -82.4 | -80.0 | |
-| | | ff_m40c_1v98, vdd 1.5 V | -87.9 | -94.3 | |
+| Row | Limit | Corner | Schematic | Capacitance, before | Capacitance, after | Wire resistance, before | Wire resistance, after |
+|---|---|---|---|---|---|---|---|
+| thd_hold | at most -60 dB | tt | -90.9 | -95.9 | -95.4 | -96.1 | -96.1 |
+| | | ss_125c_1v62 | -90.7 | -87.8 | -88.1 | | |
+| | | ff_m40c_1v98 | -90.2 | -92.7 | -92.2 | | |
+| settling | at most 450 ns | tt | 159.8 | 173.9 | 172.6 | 179.9 | 177.7 |
+| | | ss_125c_1v62 | 190.4 | 234.1 | 229.9 | | |
+| | | ff_m40c_1v98 | 138.2 | 146.2 | 146.0 | | |
+| pm_dm | at least 55 deg | tt | 79.7 | 74.9 | 75.3 | 75.1 | 75.6 |
+| | | ss_125c_1v62 | 80.3 | 74.9 | 75.4 | | |
+| | | ff_m40c_1v98 | 77.8 | 72.7 | 73.2 | | |
+| pm_cm | at least 45 deg | tt | 86.0 | 85.8 | 85.8 | 85.7 | 85.7 |
+| | | ss_125c_1v62 | 86.1 | 86.0 | 86.0 | | |
+| | | ff_m40c_1v98 | 85.9 | 85.6 | 85.6 | | |
+| supply_current | at most 700 uA | tt | 364.4 | 365.1 | 365.1 | 366.1 | 366.1 |
+| | | ss_125c_1v62 | 350.9 | 351.3 | 351.3 | | |
+| | | ff_m40c_1v98 | 381.1 | 382.1 | 382.1 | | |
+| hold_drift | at most 1 mV | tt | 0.032 | 0.063 | 0.023 | 0.084 | 0.041 |
+| | | ss_125c_1v62 | 0.055 | 0.075 | 0.049 | | |
+| | | ff_m40c_1v98 | 0.016 | 0.038 | 0.027 | | |
+| pedestal_offset | within 10 mV | tt, mean -/+ 3 sigma of 40 samples | -7.05 / 6.62 | -4.96 / 5.66 | -3.74 / 4.85 | not run | not run |
+| pedestal_corners | within 10 mV | tt | 4.9e-9 | +0.260 | -0.032 | -0.312 | -0.429 |
+| | | ss_125c_1v62 | -1.8e-8 | +0.211 | -0.028 | | |
+| | | ff_m40c_1v98 | 2.0e-8 | +0.327 | -0.034 | | |
+| hold_isolation (the project's own row) | at most 1 mV | tt | 0.033 | 0.020 | 0.023 | 0.065 | 0.064 |
+| | | ss_125c_1v62 | 0.057 | 0.051 | 0.050 | | |
+| | | ff_m40c_1v98 | 0.021 | 0.0065 | 0.0084 | | |
+| thd_hold_1v5 (stretch) | at most -60 dB | tt, vdd 1.5 V | -95.0 | -95.8 | -96.6 | -93.2 | -94.2 |
+| | | ss_125c_1v62, vdd 1.5 V | -82.5 | -80.0 | -80.3 | | |
+| | | ff_m40c_1v98, vdd 1.5 V | -87.4 | -94.3 | -93.8 | | |
 
-Every row is met on the assembly at every corner that ran; pedestal_offset
-was not run with wire resistance (`make assembled` runs that configuration
-without mismatch samples). The loop rows
-here are on the capacitance-only extraction; those that CI signs off, on
-wire resistance, are in the table of the loops above and read the same
-within 0.3 deg. The assembly is slower to settle by 9 % at tt, 23 % at
-ss_125c_1v62 and 6 % at ff_m40c_1v98, in the same direction as the lower
-crossover of the extracted loop (the loops above); no run separated the
-two. Its hold_drift is 1.3 to 2.5 times the schematic's, and at most
-0.075 mV, under the 0.5 mV that the
-Floorplan leaves for the top cell's wiring. The pedestal at the corners is
-the coupling of the clocks into G (above). With mismatch, the mean of the
-40 samples moves from -0.05 to +0.35 mV, near that corner pedestal, and
-3 sigma from 6.24 to 5.31 mV; whether the extracted devices draw the same
-mismatch as the schematic's (their names and order differ) was not
-checked, so the two spreads are not compared further. THD moves both ways, by up to 4.4 dB, and
-stays 27 dB or more inside its limit; the 1.5 V stretch row is met at
-every corner. The top cell's own wiring is in none of these figures.
-
-The same layout gave the same figures, to the digits shown, in an earlier
-`make assembled` run of commit a965d3d on 2026-12-24 that was cut off
-before its wire-resistance thd runs ended.
+Every row is met on the assembly at every corner, with hold_drift at most
+0.049 mV, under the 0.5 mV that the Floorplan leaves for the top cell's
+wiring; pedestal_offset was not run with wire resistance (`make assembled`
+runs that configuration without mismatch samples). The pedestal at the
+corners on the capacitance-only assembly fell from +0.21 to +0.33 mV to
+-0.028 to -0.034 mV, the clocks now reaching gp and gn alike (the hand
+figure and the trace above). With wire resistance it reads -0.429 mV
+against -0.312 mV before: the clock part is gone, and what is left is the
+DC offset of the section above (-0.40 mV on the operating point, from
+where the supply ports sit); before,
++0.26 mV of clock coupling and -0.57 mV that was not traced added up to
+-0.31 mV. With mismatch the mean of the 40 samples is +0.55 mV and 3 sigma
+4.30 mV, against +0.35 and 5.31 mV before and -0.22 and 6.83 mV on the
+schematic; the resistor arrays and S2 changed their order and count, so
+the samples draw other mismatch, and whether the extracted devices draw
+the same mismatch as the schematic's (their names and order differ) was
+not checked, so the spreads are not compared further. The loop rows here
+are on the capacitance-only extraction; those that CI signs off, on wire
+resistance, are in the table of the loops above and read within 0.3 deg
+of them. The assembly is slower to settle than the schematic by 8 % at tt,
+21 % at ss_125c_1v62 and 6 % at ff_m40c_1v98, in the same direction as the
+lower crossover of the extracted loop; no run separated the two. THD stays
+27 dB or more inside its limit; the 1.5 V stretch row is met at every
+corner. The top cell's own wiring is in none of these figures.
 
 ### Drift on the assembly
 
@@ -390,27 +517,33 @@ as one capacitor reproduces the drift of the 647b6dd assembly (0.992
 against 0.995 mV), where half or twice the figure would read near 0.5 or
 2 mV by the slope of the other lines. About 0.17 mV a femtofarad from any clock, so 1 fF in all keeps the
 assembly near 0.2 mV at worst, under the 0.5 mV that leaves room for the
-top cell's wiring. The extraction of this change couples 0.94 fF into vbn
-(ck1 0.37, ck1b 0.53, ck2 0.03 fF), close to the budget: the clock edges
-of ck1 and ck1b are of opposite sense, which is why the assembly drifts
-0.038 mV and not 0.16 mV, but the budget counts each as a magnitude.
+top cell's wiring. The extraction of commit a965d3d coupled 0.94 fF into
+vbn (ck1 0.37, ck1b 0.53, ck2 0.03 fF), close to the budget: the clock
+edges of ck1 and ck1b are of opposite sense, which is why that assembly
+drifted 0.038 mV and not 0.16 mV, but the budget counts each as a
+magnitude. Since the clock trunks run between their shields and the row
+on vbn lies below the switch rows (commit 6b2f838), the clocks couple
+0.001 fF into vbn.
 
 ### Acceptance faults
 
 | Fault | Patch | Row | Figure on the extraction | Outcome |
 |---|---|---|---|---|
-| cc_open | Cc's bottom plate on a net of its own | pm_dm | -28.5 / -43.7 / -22.8 deg | caught |
-| rc_shorted | both ends of Rc on G, Cc's top plate on G | pm_dm | 63.5 / 63.2 / 61.9 deg | not caught (listed in `signoff/pending`) |
-| mirror_halved | M2 from 12 fingers to 6 | pm_dm | 68.6 / 67.8 / 67.3 deg | not caught (listed) |
-| s1_stuck_closed | S1's gate on vdd | hold_drift (schematic) | 528 / 513 / 524 mV | caught |
+| cc_open | Cc's bottom plate on a net of its own | pm_dm | -29.2 / -44.7 / -23.3 deg | caught |
+| rc_shorted | both ends of Rc on G, Cc's top plate on G | pm_dm | 63.9 / 63.7 / 62.2 deg | not caught (listed in `signoff/pending`) |
+| mirror_halved | M2 from 12 fingers to 6 | pm_dm | 69.1 / 68.4 / 67.8 deg | not caught (listed) |
+| s1_stuck_closed | S1's gate on vdd (its gate bars then face up, where the vdd trunk reaches them) | hold_drift (schematic) | 527 / 507 / 522 mV | caught |
 
 The corners are tt, ss_125c_1v62 and ff_m40c_1v98, and the figures are
-from the fault runs of signoff in the CI run of commit a965d3d. In the CI
+from the fault runs of signoff in the CI run of commit 9ba629a. The
+extracted margins with the faults move with the margin of the intact
+block (0.4 to 0.5 deg above the CI run of commit a965d3d). In the CI
 run of commit f832e98 rc_shorted
 counted as caught, but its patched layout
 shorted G to the output: the trunk of G stretched the whole met4 tab of the
 Cc top plate over the bottom plate's contact column, and the bench found
 no crossover at all. The tab's terminal now holds only its foot below the
-plate, a test covers it, and LVS of each patched layout against its patched
-schematic passes (run by hand on patched copies; the fault runs of signoff
-do not run LVS).
+plate, a test covers it, and DRC and LVS of each patched layout against its
+patched schematic pass (`signoff run signoff/sh_tia.toml --only drc,lvs` on
+a patched copy of commit 9ba629a for each of the four faults, 2026-12-25;
+the fault runs of signoff do not run LVS).
