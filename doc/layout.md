@@ -146,6 +146,16 @@ top, the reference divider, and the sense strings.
 
 ## Figures
 
+The commits named e0a2223, d5d0cca, 9ba629a, 832a49f and 8b26037 in this
+section are those of the session that matched the halves (issue 17). Its
+machine was shut down while its hand-in was checked, so those commits did
+not land; their work was recovered as uncommitted changes and stands on
+main as commits ee55169 to dd501e9, whose tree is that of 8b26037 as far as
+the recovery holds (not compared file by file: 8b26037 is gone). 9ba629a
+differs from main only in the order of amp_rbias (832a49f). Runs named by
+those commits were made on their trees; the CI run of main that stands
+beside them is named where it is used.
+
 The figures below come from the CI run of commit 9ba629a on a fresh clone,
 on two cores, on 2026-12-25 (1,708 s for the whole of `.ci/run`, while
 `make assembled` ran on six other cores of the machine), except where a
