@@ -676,7 +676,10 @@ def amp(sizes):
     # Cc of each half, side by side on top, and Rc under them
     cap_p = capacitor("amp_ccp", sizes["capacitors"]["cc"], flip=True)
     cap_n = capacitor("amp_ccn", sizes["capacitors"]["cc"])
-    rc = resistors("amp_rc", res["rc"], "abba", {"a": ("cp", "gp"), "b": ("gn", "cn")})
+    # Rc of the n half is the mirror image of the p half's, for any count of units
+    series = res["rc"]["series"]
+    rc_order = mirrored("a" * (series - series // 2) + "b" * (series // 2), {"a": "b", "b": "a"})
+    rc = resistors("amp_rc", res["rc"], rc_order, {"a": ("cp", "gp"), "b": ("gn", "cn")})
     placed, bottom = stack(cell, [(rc, "xrcc", {})] + rows)
     top = max(item.box().y1 for item in placed) + ROW_GAP
     caps = []

@@ -113,3 +113,82 @@ def margins(frequencies, gains):
 def gain_at(frequencies, gains, frequency):
     magnitude = 20 * np.log10(np.abs(gains))
     return float(np.interp(math.log10(frequency), np.log10(frequencies), magnitude))
+
+
+def matrices(network):
+    """The real matrices G, C and source vector b of network, so that
+    G x + C dx/dt = b; x holds the node voltages, then the currents of the
+    voltage sources."""
+    size = len(network.nodes) - 1
+    count = size + len(network.voltages)
+    if count == 0:
+        raise ValueError("a network without nodes has no response")
+    g = np.zeros((count, count))
+    c = np.zeros((count, count))
+    b = np.zeros(count)
+    for a, other, conductance, capacitance in network.admittances:
+        for i, j, sign in ((a, a, 1), (other, other, 1), (a, other, -1), (other, a, -1)):
+            if i >= 0 and j >= 0:
+                g[i, j] += sign * conductance
+                c[i, j] += sign * capacitance
+    for a, other, gm, plus, minus in network.sources:
+        for row, row_sign in ((a, 1), (other, -1)):
+            if row < 0:
+                continue
+            if plus >= 0:
+                g[row, plus] += row_sign * gm
+            if minus >= 0:
+                g[row, minus] -= row_sign * gm
+    for index, (plus, minus, value) in enumerate(network.voltages):
+        row = size + index
+        for node, sign in ((plus, 1), (minus, -1)):
+            if node >= 0:
+                g[row, node] += sign
+                g[node, row] += sign
+        b[row] = value
+    for node, value in network.currents:
+        if node >= 0:
+            b[node] += value
+    return g, c, b
+
+
+def step_response(network, node, step, duration):
+    """Voltage of node after the sources of network step from zero to their
+    values at time zero, by the trapezoidal rule with a fixed step; returns
+    the times and the voltages."""
+    if step <= 0 or duration <= step:
+        raise ValueError(f"step {step} and duration {duration}: the step must be positive and shorter")
+    if node not in network.nodes or network.nodes[node] < 0:
+        raise ValueError(f"node {node} is not in the network")
+    g, c, b = matrices(network)
+    forward = np.linalg.inv(g + 2 * c / step)
+    back = 2 * c / step - g
+    index = network.nodes[node]
+    count = int(round(duration / step))
+    state = np.zeros(len(b))
+    values = np.empty(count)
+    for k in range(count):
+        state = forward @ (back @ state + 2 * b)
+        values[k] = state[index]
+    if not np.all(np.isfinite(values)):
+        raise ValueError("the step response is not finite")
+    return (np.arange(count) + 1) * step, values
+
+
+def settling_time(times, values, band):
+    """The time after which values stay within band (a fraction of the
+    final value, the last one) of the final value; the last time at which
+    they were outside it, or zero if never."""
+    if len(times) != len(values) or len(values) < 2:
+        raise ValueError("a settling time needs a response of two points or more")
+    if not 0 < band < 1:
+        raise ValueError(f"band {band}: a fraction between 0 and 1")
+    final = values[-1]
+    if final == 0:
+        raise ValueError("a response that ends at zero has no relative band")
+    outside = np.nonzero(np.abs(values - final) > band * abs(final))[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] >= len(values) - 2:
+        raise ValueError("the response has not settled by its end")
+    return float(times[outside[-1]])

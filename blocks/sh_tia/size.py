@@ -14,7 +14,7 @@ sys.path.insert(0, str(HERE))
 
 from characterize import DeviceTable, Probe, TableError, characterize  # noqa: E402
 from kit import PASSIVES, SECTIONS, SUPPLIES, TEMPERATURES, mismatch_constants, roles, threshold_sigma  # noqa: E402
-from model import Network, gain_at, margins, tian  # noqa: E402
+from model import Network, gain_at, margins, settling_time, step_response, tian  # noqa: E402
 
 # specification
 SAMPLE_RATE = 1e6
@@ -28,6 +28,13 @@ IBIAS = 10e-6
 PM_CORNER = 62.0
 PM_CROSSING = 55.0
 PM_CM = 45.0
+SETTLE_CORNER = 360e-9          # the architecture's Sizing table: at most 360 ns at every corner
+SETTLE_CROSSING = 450e-9        # and 450 ns at every crossing (the specification's limit)
+THD_TARGET = -66.0              # the architecture's Sizing table: hold THD at most -66 dB
+DRIFT_TARGET = 0.5e-3           # hold_drift on the extraction: half of the 1 mV limit, the other half left
+                                # for the top cell's wiring (architecture, Floorplan)
+ISOLATION_TARGET = 0.5e-3       # hold_isolation (the project's own row, at most 1 mV), halved alike
+SETTLE_BAND = 1e-3              # the settle bench's band, 0.1 % of the step
 OFFSET_3SIGMA = 7e-3
 DROOP_LIMIT = 0.3e-3
 FEEDTHROUGH_LIMIT = 0.3e-3
@@ -46,14 +53,30 @@ DIVIDER_UNIT = "0.69/20"
 DIVIDER_UNITS = 40              # vdd to vss, with the taps vxref and vcmref
 CMREF_UNITS = 5
 MIM_UNIT_UM = 11.2
-LOAD_CURRENT = 60e-6            # M2, from the 10 uA NMOS rail
+# M2 is derived by derive_m2() below, in steps of two fingers of the NMOS mirror's unit (2/1 at 5 uA):
+# the vbn row is a palindrome, so each device in it takes an even count
+M2_STEP = 10e-6
+M2_RANGE = (10e-6, 100e-6)
 M12_MARGIN = 0.05
 IBIAS_LOW = 8e-6                # the bias-sensitivity crossing, which the hold current must still cover
 MIRROR_TOLERANCE = 0.9          # the mirrors' shortfall from their ratios, 6 % in the operating-point deck at tt
 SINK_MARGIN = 0.03
 SWITCH_DROP = 0.2               # across S2 at the full-scale hold current
 SWITCH_WIDTH_MAX = 12.0
+# The searches below step a device's area by one finger of these widths (um); the device is then drawn
+# with the fewest fingers that its matching order allows (fewest()), each at most FINGER_MAX wide.
 FINGER = {"m1": 4.0, "m4": 5.0, "msink": 8.0, "m12": 5.0, "ms_in": 10.0}
+# The widest finger: rows stay about as tall as two Cc units, so that the X, D and G trunks that cross the
+# single-column floorplan do not grow (their wiring costs pm_dm on the extraction, doc/layout.md).
+FINGER_MAX = 20.0
+# finger counts that each matching order allows, least first
+ORDERS = {
+    "quad": range(4, 401, 4),       # p n n p ... in one row, two-finger groups: a multiple of four a half
+    "sink": range(8, 401, 2),       # four rows, each with a p and an n group of two fingers (2D centroid)
+    "servo": range(2, 403, 4),      # a single finger at each end, two-finger groups between: 4k + 2
+    "rows": range(2, 401, 2),       # two rows a half, alike
+    "single": range(1, 401),        # unmatched
+}
 RAIL = 10e-6 / 32               # current per um of PMOS width on the vbp rail (L = 1 um, 4 um fingers)
 FAST_TAIL = 16 * RAIL           # local amplifier
 # The servo's tail is one 1 um finger, which runs at about twice its width ratio (0.64 uA in the
@@ -66,6 +89,35 @@ LOAD_SATURATION = 0.25          # the most VDSAT that M4 may take at tt
 PAIR_LENGTH = 4
 SERVO_CAP_FINGERS = 48          # 5/6 MOS capacitor fingers at vr, about 12 pF
 ALLOCATION = {"sink": 1.0e-3, "load": 0.8e-3, "input": 1.2e-3, "r1": 0.6e-3, "r2r1": 0.5e-3}
+
+# Measured figures that the derivation of M2 starts from.
+# The settle bench on the schematic with M2 scaled (M1's fingers with it, Rc at its rule), a study at
+# commit 647b6dd given in the issue that asked for this derivation: M2 a side -> settle_ns at each corner.
+# The settling model below is checked against it, and the largest ratio of bench to model is kept as the
+# model's error.
+SETTLE_STUDY = {60e-6: (160, 190, 138), 45e-6: (191, 235, 165), 30e-6: (231, 296, 198), 20e-6: (274, 358, 234)}
+# make assembled of commit 9ba629a (doc/layout.md, Every row on the assembly), at M2 = 60 uA a side:
+# the extracted sub-cells wired as the schematic, capacitance alone, against the schematic in the same
+# run (settling, THD) and against this script's prediction for the same sizes (pm_dm 81.4 / 82.8 / 79.0
+# deg, hold drift 0.0074 / 0.0094 / 0.0064 mV), at tt / ss_125c_1v62 / ff_m40c_1v98.
+# pm_cm against this script's 88.4 / 88.2 / 88.5 deg, hold_isolation against its 0.041 / 0.053 / 0.035 mV.
+EXTRACTION = {
+    "tt": {"settle": 172.6 / 159.8, "thd_db": -95.4 - -90.9, "pm": 75.3 - 81.4, "drift": 0.023 / 0.0074,
+           "pm_cm": 85.8 - 88.4, "isolation": 0.023 / 0.041},
+    "ss_125c_1v62": {"settle": 229.9 / 190.4, "thd_db": -88.1 - -90.7, "pm": 75.4 - 82.8, "drift": 0.049 / 0.0094,
+                     "pm_cm": 86.0 - 88.2, "isolation": 0.050 / 0.053},
+    "ff_m40c_1v98": {"settle": 146.0 / 138.2, "thd_db": -92.2 - -90.2, "pm": 73.2 - 79.0, "drift": 0.027 / 0.0064,
+                     "pm_cm": 85.6 - 88.5, "isolation": 0.0084 / 0.035},
+}
+
+
+def extraction_shift(corner_name, key):
+    """The measured extraction shift at a corner; at a crossing the worst of the three corners."""
+    if corner_name in EXTRACTION:
+        return EXTRACTION[corner_name][key]
+    values = [entry[key] for entry in EXTRACTION.values()]
+    return min(values) if key in ("pm", "pm_cm") else max(values)
+
 
 PROBES = [
     Probe("m12", "nfet", 5, 0.5, 0.4, 0.27),
@@ -128,6 +180,33 @@ def worst(rows, key, lowest=True):
     return min(rows, key=score) if lowest else max(rows, key=score)
 
 
+def fewest(width, order):
+    """The finger width (um, on a 0.01 um step) and the fewest fingers that the matching order allows
+    for a device of width um in all, each finger at most FINGER_MAX wide."""
+    if width <= 0:
+        raise ValueError(f"a device of width {width} um")
+    for nf in ORDERS[order]:
+        if width / nf <= FINGER_MAX + 1e-9:
+            return round(width / nf, 2), nf
+    raise ValueError(f"{width} um in fingers of at most {FINGER_MAX} um needs more than {ORDERS[order][-1]}")
+
+
+def fewest_shared(devices):
+    """One finger width for a device and its replicas, devices = [(width um, order), ...], the first
+    leading: the fewest fingers of the first for which every other width is a whole count that its own
+    order allows, each finger at most FINGER_MAX wide. Returns the width and the counts."""
+    (first, order), others = devices[0], devices[1:]
+    for count in ORDERS[order]:
+        width = first / count
+        if width > FINGER_MAX + 1e-9:
+            continue
+        counts = [other / width for other, _ in others]
+        if all(abs(value - round(value)) < 1e-6 and round(value) in ORDERS[kind]
+               for value, (_, kind) in zip(counts, others)):
+            return round(width, 2), [count] + [round(value) for value in counts]
+    raise ValueError(f"no finger width of at most {FINGER_MAX} um is shared by {devices}")
+
+
 def droop(leakage, time, capacitance):
     """Thesis (1.4): Vdroop = Ileakage T / Chold."""
     return leakage * time / capacitance
@@ -164,8 +243,9 @@ def resistor_sigma(unit, series, parallel):
 class Design:
     """Sizes chosen from the equations, and the predictions made with them."""
 
-    def __init__(self, table):
+    def __init__(self, table, m2_current=None):
         self.table = table
+        self.m2_current = m2_current
         self.names = roles()
         self.choices = {}
         self.sizes = {"devices": {}, "resistors": {}, "capacitors": {}}
@@ -259,12 +339,18 @@ class Design:
             term = 3 * math.hypot(sigma_in, ratio * sigma_load)
             if term <= max(ALLOCATION["input"], 1.15 * 3 * ratio * sigma_load):
                 break
-        self.device("ms_in", "pfet", FINGER["ms_in"], PAIR_LENGTH, nf)
-        self.device("ms_comp", "pfet", 5, 6, SERVO_CAP_FINGERS)
+        width, count = fewest(nf * FINGER["ms_in"], "servo")
+        self.device("ms_in", "pfet", width, PAIR_LENGTH, count)
+        width, count = fewest(5 * SERVO_CAP_FINGERS, "rows")
+        self.device("ms_comp", "pfet", width, 6, count)
 
         # X: as high as the lowest gate node and the local amplifier's tail allow
-        self.device("m12", "nfet", FINGER["m12"], 0.5, round(8 * current / 20e-6))
-        self.device("m12x", "nfet", FINGER["m12"], 0.5, round(8 * reserve / 20e-6))
+        # 40 um at 20 uA, the density of the first drawing; M12x is M12's replica, so the two share
+        # one finger width
+        width, (count, reserve_count) = fewest_shared([(FINGER["m12"] * round(8 * current / 20e-6), "quad"),
+                                                       (FINGER["m12"] * round(8 * reserve / 20e-6), "quad")])
+        self.device("m12", "nfet", width, 0.5, count)
+        self.device("m12x", "nfet", width, 0.5, reserve_count)
         self.device("mx_sink", "nfet", 2, 1, round(reserve / 5e-6))
         self.device("sx", "nfet", 5, 0.15, 2)
         x_limit = math.inf
@@ -287,10 +373,18 @@ class Design:
 
         # second stage: M2 from the NMOS rail, M1 at its density
         static = self.static(typical)
-        m1_current = LOAD_CURRENT + static["fb"] + static["sense"]
+        if self.m2_current is None:
+            raise ValueError("the design needs M2's current: derive_m2() finds it")
+        load_current = self.m2_current
+        self.choices["m2_current"] = load_current
+        m1_current = load_current + static["fb"] + static["sense"]
+        # M1 and its vclamp replica (20 uA at M1's density, below) share one finger width
         m1_nf = max(2, round(m1_current / density * 0.5 / FINGER["m1"]))
-        self.device("m1", "pfet", FINGER["m1"], 0.5, m1_nf)
-        self.device("m2", "nfet", 2, 1, round(LOAD_CURRENT / 5e-6))
+        replica_current = 20e-6
+        replica_width = FINGER["m1"] * max(1, round(replica_current / density * 0.5 / FINGER["m1"]))
+        finger, (count, replica_count) = fewest_shared([(m1_nf * FINGER["m1"], "quad"), (replica_width, "single")])
+        self.device("m1", "pfet", finger, 0.5, count)
+        self.device("m2", "nfet", 2, 1, round(load_current / 5e-6))
 
         # Rc: the zero on the output pole, Rc = (1 + CL / Cc) / gm1
         gm1 = self.op("m1", typical, m1_current, self.width("m1"), 0.5)["gm_id"] * m1_current
@@ -299,9 +393,8 @@ class Design:
         self.resistor("rc", UNIT, max(1, round(rc / unit)))
 
         # vclamp replica: M1 scaled to 20 uA at its density, fed from the NMOS rail
-        replica_current = 20e-6
         self.device("mrn", "nfet", 2, 1, round(replica_current / 5e-6))
-        self.device("mrc", "pfet", FINGER["m1"], 0.5, max(1, round(replica_current / density * 0.5 / FINGER["m1"])))
+        self.device("mrc", "pfet", finger, 0.5, replica_count)
 
         # M4 degenerated, mirrored from a 10 uA diode reference over the same drop
         r4_units = max(1, round(LOAD_DROP / current / unit))
@@ -379,7 +472,8 @@ class Design:
             relative = degenerated_mismatch(g, sigma_vt, drop, r_sigma)
             if self.choices["r1"] * math.sqrt(2) * sink * relative <= ALLOCATION["sink"]:
                 break
-        self.device("msink", "nfet", FINGER["msink"], 4, nf)
+        width, count = fewest(nf * FINGER["msink"], "sink")
+        self.device("msink", "nfet", width, 4, count)
 
         # M4 over its degeneration, with the VDSAT that G leaves it
         drop = current * series_parallel(unit, self.sizes["resistors"]["r4"]["series"], 1)
@@ -393,6 +487,8 @@ class Design:
                     and self.choices["r1"] * math.sqrt(2) * current * relative <= ALLOCATION["load"]
                     and self.reference_room(nf) > M12_MARGIN):
                 break
+        # M4 and its diode keep the 5 um fingers of the search: the layout draws them in three rows of a
+        # hand-made order for these counts
         self.device("m4", "pfet", FINGER["m4"], 8, nf)
         self.device("mp4", "pfet", FINGER["m4"], 8, max(1, round(nf * 10e-6 / current)))
 
@@ -424,7 +520,7 @@ class Design:
 
         m4_current = self.choices["track_current"] * scale
         sink = m4_current + static["total"]
-        m2_current = LOAD_CURRENT * scale
+        m2_current = self.choices["m2_current"] * scale
         m1_current = m2_current + static["fb"] + static["sense"]
         m1 = op("m1", "m1", m1_current)
         g = vdd - m1["vgs"]
@@ -539,10 +635,11 @@ class Design:
             "gm_sink": gm_sink / (1 + gm_sink * rs), "c_cntl": 2 * msink["cgg_per_um2"] * area("msink"),
         }
 
-    def half(self, network, p, out, gate="b", amplifier="b"):
+    def half(self, network, p, out, gate="b", amplifier="b", source="0"):
         """One half of the TIA in track, from X to the output node out; R1 is added by the caller.
-        The local amplifier drives node amplifier, and M12's gate is on node gate."""
-        network.resistor("x", "0", p["r2r1"])
+        The local amplifier drives node amplifier, and M12's gate is on node gate; 2R1 runs from X to
+        node source, the input."""
+        network.resistor("x", source, p["r2r1"])
         network.element("x", "0", p["g_sink"], p["c_x"])
         network.vccs("d", "x", p["gm12"], gate, "x")
         network.vccs("d", "x", p["gmb12"], "0", "x")
@@ -625,6 +722,26 @@ class Design:
                  "zero": 1 / (2 * math.pi * p["cc"] * (p["rc"] - 1 / p["gm1"])),
                  "s1": 1 / (2 * math.pi * p["ron_s1"] * p["c_drain"])}
         return {"dm": dm, "cm": cm, "local": local, "poles": poles, "a": a, "p": p}
+
+    def settling(self, corner, bias, loop):
+        """Settling of the settle bench's full-scale step (0.6 V a side at the output): the falling
+        output slews at M2's current into the load and Cc until the error is what the loop can follow
+        (slew rate times 1 / (2 pi fu)), then settles linearly from there to 0.1 % of the step. The
+        linear part is the step response of the closed differential half (the loop model's network with
+        2R1 driven from the input), so that the output pole and the Rc zero are in it."""
+        p = loop["p"]
+        network = Network()
+        network.voltage("in", "0", 1.0)
+        self.half(network, p, "o", source="in")
+        network.resistor("o", "x", p["r1"])
+        network.resistor("o", "0", p["sense"])
+        times, values = step_response(network, "o", 0.05e-9, 2e-6)
+        step = 2 * OUTPUT_AMPLITUDE
+        rate = bias["m2_current"] / (LOAD + p["cc"])
+        follow = rate / (2 * math.pi * loop["dm"]["fu"])
+        if follow >= step:
+            return settling_time(times, values, SETTLE_BAND)
+        return (step - follow) / rate + settling_time(times, values, SETTLE_BAND * step / follow)
 
     # budgets
     def offset_terms(self, corner):
@@ -884,15 +1001,23 @@ def report(design, corners, cross):
 
     # settling
     rows = []
-    for corner in corners:
+    error = design.choices.get("settle_error", 1.0)
+    settles = {}
+    for corner in everything:
         loop = loops[corner.name]
-        slew = 2 * OUTPUT_AMPLITUDE * loop["p"]["cc"] / design.choices["track_current"]
-        linear = math.log(1000) / (2 * math.pi * loop["dm"]["fu"])
-        rows.append((corner.name, f"{slew * 1e9:.0f}", f"{linear * 1e9:.0f}", f"{(slew + linear) * 1e9:.0f}",
-                     f"{450 - (slew + linear) * 1e9:+.0f}"))
-    out.append(table_text("Settling of a full-scale step to 0.1 %: slew of the output at M4's current into Cc, then "
-                          "ln(1000) / (2 pi fu); an estimate that leaves out the common-mode loop and the servo",
-                          ("corner", "slew ns", "linear ns", "total ns", "margin to 450"), rows))
+        model = design.settling(corner, biases[corner.name], loop)
+        extracted = model * error * extraction_shift(corner.name, "settle")
+        limit = SETTLE_CORNER if corner in corners else SETTLE_CROSSING
+        settles[corner.name] = model
+        rows.append((corner.name, f"{model * 1e9:.0f}", f"{model * error * 1e9:.0f}",
+                     f"{extraction_shift(corner.name, 'settle'):.3f}", f"{extracted * 1e9:.0f}",
+                     f"{(limit - extracted) * 1e9:+.0f}"))
+    out.append(table_text(
+        "Settling of a full-scale step to 0.1 %: the falling output slews at M2's current into the load and Cc, "
+        "then the closed half settles linearly (settling()); times the model's error against the settle bench "
+        f"({error:.3f}), then the extraction's ratio (make assembled), against {SETTLE_CORNER * 1e9:.0f} ns at "
+        f"corners and {SETTLE_CROSSING * 1e9:.0f} ns at crossings",
+        ("corner", "model ns", "schematic ns", "extraction ratio", "extracted ns", "margin"), rows))
 
     # CMFB input range
     rows = []
@@ -932,12 +1057,14 @@ def report(design, corners, cross):
 
     # supply
     rows = []
+    branches = None
     for corner in everything:
         supply = design.supply(corner, biases[corner.name])
-        rows.append((corner.name, ua(supply["second stage"]), ua(supply["first stage"]), ua(supply["total"]),
+        branches = [key for key in supply if key != "total"]
+        rows.append((corner.name, *(ua(supply[key]) for key in branches), ua(supply["total"]),
                      ua(SUPPLY_TARGET - supply["total"])))
-    out.append(table_text("Supply current (uA), average over a clock period, ibias included",
-                          ("corner", "second stage", "first stage", "total", "margin to 500"), rows))
+    out.append(table_text("Supply current by branch (uA), average over a clock period, ibias included",
+                          ("corner", *branches, "total", "margin to 500"), rows))
 
     # distortion
     rows = []
@@ -961,6 +1088,8 @@ def report(design, corners, cross):
     summary = {corner.name: {"pm_dm": loops[corner.name]["dm"]["pm"], "fu_dm": loops[corner.name]["dm"]["fu"],
                              "pm_cm": loops[corner.name]["cm"]["pm"], "gain_fin_db": loops[corner.name]["dm"]["gain_fin"],
                              "drift_mv": holds[corner.name]["drift"] * 1e3,
+                             "settle_ns": settles[corner.name] * error * 1e9,
+                             "attenuation": holds[corner.name]["attenuation"],
                              "supply_ua": design.supply(corner, biases[corner.name])["total"] * 1e6}
                for corner in everything}
     for corner in corners:
@@ -969,18 +1098,199 @@ def report(design, corners, cross):
     return "\n".join(out), biases, summary, faults
 
 
+def settle_error(table):
+    """The largest ratio of the settle bench (SETTLE_STUDY) to the settling model, over the study's
+    points; returns it with the rows of the comparison."""
+    rows = []
+    for m2, figures in SETTLE_STUDY.items():
+        design = Design(table, m2)
+        design.size()
+        for corner, bench in zip(signoff_corners(), figures):
+            bias = design.bias(corner)
+            model = design.settling(corner, bias, design.loop(corner, bias)) * 1e9
+            rows.append((m2, corner.name, bench, model, bench / model))
+    return max(row[4] for row in rows), rows
+
+
+def assess(design, error):
+    """Each figure that M2 moves, predicted on the extraction (this script's figure with the measured
+    extraction shift) at the corners and crossings, against its design target. Returns the rows and
+    whether all are met."""
+    rows = []
+    corners, cross = signoff_corners(), crossings(design.names)
+    for corner in corners + cross:
+        at_corner = corner in corners
+        bias = design.bias(corner)
+        loop = design.loop(corner, bias)
+        pm = loop["dm"]["pm"] + extraction_shift(corner.name, "pm")
+        rows.append(("pm_dm", corner.name, pm, PM_CORNER if at_corner else PM_CROSSING, pm >= (PM_CORNER if at_corner else PM_CROSSING)))
+        pm_cm = loop["cm"]["pm"] + extraction_shift(corner.name, "pm_cm")
+        rows.append(("pm_cm", corner.name, pm_cm, PM_CM, pm_cm >= PM_CM))
+        settle = design.settling(corner, bias, loop) * error * extraction_shift(corner.name, "settle")
+        limit = SETTLE_CORNER if at_corner else SETTLE_CROSSING
+        rows.append(("settling", corner.name, settle * 1e9, limit * 1e9, settle <= limit))
+        supply = design.supply(corner, bias)["total"]
+        rows.append(("supply", corner.name, supply * 1e6, SUPPLY_TARGET * 1e6, supply <= SUPPLY_TARGET))
+        if at_corner:
+            thd = design.distortion(corner, bias, loop)["thd_db"] + extraction_shift(corner.name, "thd_db")
+            rows.append(("thd", corner.name, thd, THD_TARGET, thd <= THD_TARGET))
+            hold = design.hold(corner, bias, loop)
+            drift = hold["drift"] * extraction_shift(corner.name, "drift")
+            rows.append(("drift", corner.name, drift * 1e3, DRIFT_TARGET * 1e3, drift <= DRIFT_TARGET))
+            isolation = hold["isolation"] * extraction_shift(corner.name, "isolation")
+            rows.append(("isolation", corner.name, isolation * 1e3, ISOLATION_TARGET * 1e3,
+                         isolation <= ISOLATION_TARGET))
+            rows.append(("attenuation", corner.name, hold["attenuation"], None, True))
+    offset = 3 * design.offset_terms(corners[0])["total"]
+    rows.append(("offset", corners[0].name, offset * 1e3, OFFSET_3SIGMA * 1e3, offset <= OFFSET_3SIGMA))
+    failures = saturation_failures(design)
+    rows.append(("saturation", "grid", len(failures), 0, not failures))
+    return rows, all(row[4] for row in rows)
+
+
+def saturation_failures(design):
+    """Every branch whose VDS - VDSAT is not positive somewhere on the grid, with the least margin."""
+    failures = {}
+    for corner in grid():
+        for key, value in design.bias(corner)["margins"].items():
+            if value <= 0 and (key not in failures or value < failures[key][0]):
+                failures[key] = (value, corner.name)
+    return failures
+
+
+def derive_m2(table):
+    """The least M2 a side, in steps of one mirror finger, whose predicted extraction meets every
+    target of assess(); returns it with the table of the search."""
+    error, study = settle_error(table)
+    search = []
+    current = M2_RANGE[0]
+    while current <= M2_RANGE[1] + 1e-12:
+        design = Design(table, current)
+        design.size()
+        rows, met = assess(design, error)
+        search.append((current, design, rows, met))
+        if met:
+            return current, error, study, search
+        current += M2_STEP
+    raise SystemExit(f"size.py: no M2 from {M2_RANGE[0] * 1e6:g} to {M2_RANGE[1] * 1e6:g} uA meets the targets")
+
+
+def search_text(error, study, search):
+    out = [table_text("Settling model against the settle bench on the schematic (SETTLE_STUDY): the largest ratio is "
+                      f"kept as the model's error, {error:.3f}",
+                      ("M2 uA", "corner", "bench ns", "model ns", "ratio"),
+                      [(f"{m2 * 1e6:.0f}", name, f"{bench:.0f}", f"{model:.0f}", f"{ratio:.3f}")
+                       for m2, name, bench, model, ratio in study])]
+    keys = ("pm_dm", "pm_cm", "settling", "thd", "drift", "isolation", "offset", "supply")
+    rows = []
+    for current, design, assessed, met in search:
+        worst_of = {}
+        for name, corner, value, limit, ok in assessed:
+            if name not in keys:
+                continue
+            score = (ok, value if name in ("pm_dm", "pm_cm") else -value)
+            if name not in worst_of or score < worst_of[name][0]:
+                worst_of[name] = (score, f"{value:.3f}" if name in ("drift", "isolation") else f"{value:.1f}", corner)
+        attenuation = min(value for name, _, value, _, _ in assessed if name == "attenuation")
+        saturation = next(value for name, _, value, _, _ in assessed if name == "saturation")
+        rc = design.sizes["resistors"]["rc"]
+        rows.append((f"{current * 1e6:.0f}", design.sizes["devices"]["m1"]["nf"],
+                     f"{design.choices['rc_target'] / 1e3:.2f} / {rc['series']}", f"{attenuation:.1f}",
+                     *(f"{worst_of[key][1]} {worst_of[key][2]}" for key in keys), saturation,
+                     "met" if met else "not met"))
+    out.append(table_text(
+        "M2 search: each figure predicted on the extraction (this script's figure with the shift that make assembled "
+        f"measured, settling also times the model's error), the worst corner or crossing; targets pm_dm at least "
+        f"{PM_CORNER:g} deg at corners and {PM_CROSSING:g} at crossings, pm_cm at least {PM_CM:g}, settling at most {SETTLE_CORNER * 1e9:.0f} ns "
+        f"at corners and {SETTLE_CROSSING * 1e9:.0f} at crossings, thd at most {THD_TARGET:g} dB, drift at most "
+        f"{DRIFT_TARGET * 1e3:g} mV, isolation at most {ISOLATION_TARGET * 1e3:g} mV, offset at most "
+        f"{OFFSET_3SIGMA * 1e3:g} mV at 3 sigma, supply at most {SUPPLY_TARGET * 1e6:.0f} uA, no branch out of saturation",
+        ("M2 uA", "M1 fingers", "Rc kohm / units", "least 1 + a gm1 R1", "pm_dm deg", "pm_cm deg", "settling ns",
+         "thd dB", "drift mV", "isolation mV", "offset 3 sigma mV", "supply uA", "out of saturation", "verdict"),
+        rows))
+    return "\n".join(out)
+
+
+# the specification's limits of the rows that the faults are predicted on
+SPEC_LIMITS = {"pm_dm": (55.0, "min", "deg"), "settling": (450.0, "max", "ns"), "thd_hold": (-60.0, "max", "dB"),
+               "hold_drift": (1.0, "max", "mV")}
+
+
+def extracted_rows(design, corner, bias, loop, error):
+    """The rows that a fault can move, predicted on the extraction at one corner: this script's figure
+    with the shift that make assembled measured there, settling also times a ratio of bench to model."""
+    hold = design.hold(corner, bias, loop)
+    return {"pm_dm": loop["dm"]["pm"] + extraction_shift(corner.name, "pm"),
+            "settling": design.settling(corner, bias, loop) * error * extraction_shift(corner.name, "settle") * 1e9,
+            "thd_hold": design.distortion(corner, bias, loop)["thd_db"] + extraction_shift(corner.name, "thd_db"),
+            "hold_drift": hold["drift"] * extraction_shift(corner.name, "drift") * 1e3}
+
+
+def first_failure(figures):
+    """From {corner: {row: figure}}, the row and corner furthest past its limit, as a fraction of the
+    limit (a row in dB as a ratio of amplitudes); if none is past, the one nearest to it. Returns
+    (row, corner, figure, fails)."""
+    best = None
+    for corner, rows in figures.items():
+        for row, value in rows.items():
+            limit, sense, _ = SPEC_LIMITS[row]
+            if not math.isfinite(value):
+                excess = math.inf
+            elif SPEC_LIMITS[row][2] == "dB":
+                excess = 10 ** ((value - limit) / 20) - 1
+            else:
+                excess = (limit - value if sense == "min" else value - limit) / abs(limit)
+            if best is None or excess > best[0]:
+                best = (excess, row, corner, value)
+    if best is None:
+        raise ValueError("no figures to judge")
+    excess, row, corner, value = best
+    return row, corner, value, excess > 0
+
+
 def predict_faults(design, corners, biases):
+    """For each acceptance fault, the row and corner it is predicted to fail on the extraction, with the
+    figure; a fault that no row is predicted to catch names the row nearest to its limit."""
     results = {}
-    rc = [(corner, design.loop(corner, biases[corner.name], rc_scale=1e-6)["dm"]["pm"]) for corner in corners]
-    corner, pm = min(rc, key=lambda item: item[1] if math.isfinite(item[1]) else -math.inf)
-    results["rc_shorted"] = {"row": "pm_dm", "corner": corner.name, "figure": f"{pm:.1f} deg",
-                             "verdict": "fails" if not pm >= 55 else "passes: a listed miss"}
-    cc = [(corner, design.loop(corner, biases[corner.name], cc_scale=1e-3)["dm"]["pm"]) for corner in corners]
-    corner, pm = min(cc, key=lambda item: item[1] if math.isfinite(item[1]) else -math.inf)
-    results["cc_open"] = {"row": "pm_dm", "corner": corner.name,
-                          "figure": "no crossover" if math.isnan(pm) else f"{pm:.1f} deg",
-                          "verdict": "fails" if not pm >= 55 else "passes: a listed miss"}
-    halved = []
+    # the settling model's error spans the least to the greatest ratio of bench to model in the study
+    errors = design.choices.get("settle_band", (1.0, 1.0))
+
+    def shown(row, value):
+        unit = SPEC_LIMITS[row][2]
+        if not math.isfinite(value):
+            return "no crossover"
+        return f"{value:.3f} {unit}" if row == "hold_drift" else f"{value:.1f} {unit}"
+
+    def judge(name, low, high=None):
+        """low and high: the figures with the least and the greatest model error"""
+        row, corner, value, fails = first_failure(low)
+        if high is None:
+            verdicts = {fails}
+            figure = shown(row, value)
+        else:
+            # the row and corner of the greater error, the pessimistic one
+            row, corner, _, other = first_failure(high)
+            verdicts = {fails, other}
+            figure = shown(row, low[corner][row])
+            if high[corner][row] != low[corner][row]:
+                figure += f" to {shown(row, high[corner][row])}"
+        verdict = ("fails" if verdicts == {True} else "passes: a listed miss" if verdicts == {False}
+                   else "undetermined: the band crosses the limit")
+        results[name] = {"row": row, "corner": corner, "figure": figure, "verdict": verdict}
+
+    figures = [{}, {}]
+    for corner in corners:
+        loop = design.loop(corner, biases[corner.name], rc_scale=1e-6)
+        for index, error in enumerate(errors):
+            figures[index][corner.name] = extracted_rows(design, corner, biases[corner.name], loop, error)
+    judge("rc_shorted", *figures)
+    figures = {}
+    for corner in corners:
+        loop = design.loop(corner, biases[corner.name], cc_scale=1e-3)
+        # with Cc open no hold is left and the loop has no crossover: judge it by pm_dm alone
+        figures[corner.name] = {"pm_dm": loop["dm"]["pm"] + extraction_shift(corner.name, "pm")}
+    judge("cc_open", figures)
+    figures = [{}, {}]
     for corner in corners:
         bias = dict(biases[corner.name])
         static = design.static(corner)
@@ -990,15 +1300,11 @@ def predict_faults(design, corners, biases):
         points = dict(bias["points"])
         points["m1"] = design.table.bias("m1", corner.section, corner.temperature,
                                          bias["m1_current"] / (size["w"] * size["nf"] / size["l"]))
-        points["m2"] = dict(points["m2"])
         bias["points"] = points
         loop = design.loop(corner, bias)
-        hold = design.hold(corner, bias, loop)
-        halved.append((corner, loop["dm"]["pm"], hold["drift"]))
-    corner, pm, drift = min(halved, key=lambda item: item[1])
-    results["mirror_halved"] = {"row": "pm_dm", "corner": corner.name,
-                                "figure": f"{pm:.1f} deg (hold_drift {max(item[2] for item in halved) * 1e3:.3f} mV)",
-                                "verdict": "fails" if not pm >= 55 else "passes: a listed miss"}
+        for index, error in enumerate(errors):
+            figures[index][corner.name] = extracted_rows(design, corner, bias, loop, error)
+    judge("mirror_halved", *figures)
     drift = RAMP * 2 * HOLD_TIME * 0.5
     results["s1_stuck_closed"] = {"row": "hold_drift", "corner": "every corner",
                                   "figure": f"{drift * 1e3:.0f} mV (the held output follows the ramp at gain 0.5)",
@@ -1024,8 +1330,17 @@ def main(argv=None):
         print(f"wrote {table_path}")
     table = DeviceTable.load(table_path)
 
-    design = Design(table)
+    m2, error, study, search = derive_m2(table)
+    print(search_text(error, study, search))
+    print(f"\nM2: {m2 * 1e6:.0f} uA a side, the least that meets every target above")
+    design = Design(table, m2)
     sizes = design.size()
+    design.choices["settle_error"] = error
+    design.choices["settle_band"] = (min(row[4] for row in study), error)
+    failures = saturation_failures(design)
+    if failures:
+        raise SystemExit("size.py: out of saturation: " + ", ".join(
+            f"{key} {value * 1e3:.1f} mV at {where}" for key, (value, where) in failures.items()))
     corners = signoff_corners()
     cross = crossings(design.names)
     text, biases, summary, faults = report(design, corners, cross)
