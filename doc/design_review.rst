@@ -413,3 +413,94 @@ of ``doc/layout.md`` (Drift on the assembly).
      - size.py's area table and the packing: issues 18 and 19;
        pedestal_offset on the extraction: assembled (40 samples,
        capacitance alone).
+
+Review of the sizing from the extraction
+----------------------------------------
+
+The sizing step that derives M2 (issue 18) changed the second-stage
+current and the finger counts, so the changed plan went, before it was
+built, to one reviewer with no part in it, given only the specification
+(its limits and text) and the plan with size.py's search table. The
+reviewer did arithmetic on those figures and ran no simulation. Its seven
+findings, what was done with each and what covers it (S1 to S7):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - serious
+     - No requirement asks for the least M2; the cut from 60 to 40 uA a
+       side saves about 40 uA of supply and lowers the extracted pm_dm,
+       settling and hold attenuation margins.
+     - Not changed. The architecture (Compensation and faults) sets the
+       rule, the least current that gives the attenuation the extracted
+       drift needs and meets settling with the extraction penalty, within
+       the supply cap; the margins are kept in the design targets instead
+       (settling 360 ns against 450, pm_dm 62 deg against 55, THD -66 dB
+       against -60, drift and isolation 0.5 mV against 1). No fault entered
+       the choice: the search reads no fault.
+     - ``make assembled`` at 40 uA beside the 60 uA figures in
+       ``doc/sh_tia.md`` (Second-stage current); the search table that
+       size.py prints.
+   * - S2
+     - serious
+     - The extraction shifts that the search applies were measured on the
+       60 uA layout with the old fingers and Rc of two units; the plan
+       changes all three at once.
+     - The shifts are re-measured on ``make assembled`` of the new sizes
+       and set beside the ones used; where they move the derived M2 the
+       page says so.
+     - ``doc/sh_tia.md`` (Second-stage current): predicted against
+       measured at each corner.
+   * - S3
+     - serious
+     - The fault predictions gave single figures: mirror_halved's settling
+       (381 ns) has a model error between 0.96 and 1.20 behind it, and
+       rc_shorted's 58.3 deg lies near its 55 deg limit. (The 381 ns
+       already held the 1.20; the plan did not say so.)
+     - size.py prints each fault's figure as a band over the settling
+       model's error and calls a band that crosses the limit undetermined;
+       a listed miss stays in ``signoff/pending``. mirror_halved now names
+       settling, the row nearest to catching it.
+     - ``tests/test_sh_tia_size.py`` (first_failure cases, both orders,
+       just past each limit); the fault runs of ``signoff run``.
+   * - S4
+     - moderate
+     - Rows that a lower M2 worsens were not in the search: hold_isolation,
+       pm_cm, the offset, the 1.5 V stretch THD.
+     - pm_cm, isolation (with their measured extraction shifts) and the
+       offset budget are in the search. The 1.5 V THD is not predicted:
+       size.py's device table covers 1.62 V to 1.98 V; the benches measure
+       it.
+     - ``tests/test_sh_tia_size.py`` (assess just inside and past each
+       target); thd_hold_1v5 on the schematic and the assembly.
+   * - S5
+     - moderate
+     - Fewer, wider fingers break the geometric match of a device and its
+       replica: M12x beside M12, the vclamp replica beside M1.
+     - A device and its replicas share one finger width (fewest_shared):
+       M12 and M12x keep 5 um fingers (8 and 20), M1 and its replica take
+       5 um (12 and 4). The X sinks are set by the CMFB loop, not by a
+       ratio to a bias row, so their width stands.
+     - ``tests/test_sh_tia_size.py`` (fewest_shared cases); ``make op``.
+   * - S6
+     - minor
+     - Wider fingers raise gate resistance, most in the servo capacitors
+       (48 to 12 fingers).
+     - Not changed: the servo capacitors sit on vr, which the servo drives
+       through an impedance far above the tens of ohms of a 20 um gate
+       (estimated, not simulated).
+     - The extracted loops in CI (wire resistance).
+   * - S7
+     - minor
+     - The search might use the Rc target (3.12 units) rather than the
+       three units that are built.
+     - The loop model reads the built units; the search table now prints
+       them beside the target.
+     - size.py's search table.

@@ -479,3 +479,23 @@ def test_fewest_shared_gives_replicas_one_finger_width(devices, expected):
 def test_fewest_shared_fails_when_no_width_is_shared():
     with pytest.raises(ValueError, match="no finger width"):
         size.fewest_shared([(4.0, "quad"), (math.pi, "quad")])
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_shifts_take_the_worst_run_in_both_orders(order):
+    runs = {"a": {"tt": {"pm": -6.0, "settle": 1.2}}, "b": {"tt": {"pm": -7.5, "settle": 1.1}}}
+    runs = {name: runs[name] for name in order}
+    assert size.worst_shifts(runs) == {"tt": {"pm": -7.5, "settle": 1.2}}
+
+
+def test_worst_shifts_keep_a_figure_that_one_run_lacks():
+    runs = {"a": {"tt": {"pm": -6.0}}, "b": {"tt": {"pm": -5.0, "drift": 3.0}, "ss": {"pm": -8.0}}}
+    assert size.worst_shifts(runs) == {"ss": {"pm": -8.0}, "tt": {"drift": 3.0, "pm": -6.0}}
+
+
+def test_every_run_gives_every_shift_at_every_corner():
+    keys = {"settle", "thd_db", "pm", "drift", "pm_cm", "isolation"}
+    for name, run in size.EXTRACTION_RUNS.items():
+        assert set(run) == {corner.name for corner in size.signoff_corners()}, name
+        for corner, shifts in run.items():
+            assert set(shifts) == keys, (name, corner)

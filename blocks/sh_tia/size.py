@@ -43,7 +43,7 @@ SUPPLY_TARGET = 500e-6
 HOLD_MARGIN = 10e-6
 
 # architecture choices
-FU_TARGET = 8e6
+FU_TARGET = 8e6                 # Sizing table: about 8 MHz at tt, for about 35 dB of loop gain at fin (THD)
 UNIT = "2.85/20"                # R1, 2R1 and the sink degeneration share one unit
 R1_UNITS = 8
 SENSE_UNIT = "0.35/50"
@@ -52,17 +52,16 @@ SENSE_BOTTOM_UNITS = 2          # from vs to vss
 DIVIDER_UNIT = "0.69/20"
 DIVIDER_UNITS = 40              # vdd to vss, with the taps vxref and vcmref
 CMREF_UNITS = 5
-MIM_UNIT_UM = 11.2
+MIM_UNIT_UM = 11.2              # the Cc array's unit; fu sets the count (4 units, about 1.03 pF)
 # M2 is derived by derive_m2() below, in steps of two fingers of the NMOS mirror's unit (2/1 at 5 uA):
 # the vbn row is a palindrome, so each device in it takes an even count
 M2_STEP = 10e-6
 M2_RANGE = (10e-6, 100e-6)
-M12_MARGIN = 0.05
+M12_MARGIN = 0.05               # the least VDS - VDSAT kept for M12, the local amplifier's tail and M4's reference
 IBIAS_LOW = 8e-6                # the bias-sensitivity crossing, which the hold current must still cover
 MIRROR_TOLERANCE = 0.9          # the mirrors' shortfall from their ratios, 6 % in the operating-point deck at tt
-SINK_MARGIN = 0.03
 SWITCH_DROP = 0.2               # across S2 at the full-scale hold current
-SWITCH_WIDTH_MAX = 12.0
+SWITCH_WIDTH_MAX = 12.0         # S2's width, whose junction loads D, the first stage's pole (pm_dm)
 # The searches below step a device's area by one finger of these widths (um); the device is then drawn
 # with the fewest fingers that its matching order allows (fewest()), each at most FINGER_MAX wide.
 FINGER = {"m1": 4.0, "m4": 5.0, "msink": 8.0, "m12": 5.0, "ms_in": 10.0}
@@ -78,16 +77,20 @@ ORDERS = {
     "single": range(1, 401),        # unmatched
 }
 RAIL = 10e-6 / 32               # current per um of PMOS width on the vbp rail (L = 1 um, 4 um fingers)
-FAST_TAIL = 16 * RAIL           # local amplifier
+FAST_TAIL = 16 * RAIL           # local amplifier: its loop of X above the main crossover (make op: 16 to 36 MHz)
 # The servo's tail is one 1 um finger, which runs at about twice its width ratio (0.64 uA in the
 # operating-point deck at tt) because the threshold of so narrow a PMOS is lower.
 SERVO_TAIL = 2 * RAIL
-CM_TAIL = 4 * RAIL              # CMFB
-TRACK_CURRENT = 20e-6           # M4 and M12
-LOAD_DROP = 0.12                # across the degeneration of M4, within what its diode reference leaves
+CM_TAIL = 4 * RAIL              # CMFB: slow beside the main loop, for pm_cm
+# M4 and M12: the sinks carry it, and their offset term grows with it (Sizing: the sinks carry the least
+# current that the margin allows); it also slews Cc in the first stage (31 ns at tt for the full step)
+TRACK_CURRENT = 20e-6
+LOAD_DROP = 0.12                # across M4's degeneration (its offset term), within what its diode reference leaves
 LOAD_SATURATION = 0.25          # the most VDSAT that M4 may take at tt
-PAIR_LENGTH = 4
-SERVO_CAP_FINGERS = 48          # 5/6 MOS capacitor fingers at vr, about 12 pF
+PAIR_LENGTH = 4                 # the servo pair's L: the kit scales threshold mismatch up at short L (offset)
+SERVO_CAP_FINGERS = 48          # 5/6 MOS capacitor fingers at vr, about 12 pF: the slow servo's dominant pole
+# one-sigma shares of the offset budget (Sizing: 3 sigma of the sum at most 7 mV); their root sum of
+# squares is 1.92 mV, 5.8 mV at 3 sigma
 ALLOCATION = {"sink": 1.0e-3, "load": 0.8e-3, "input": 1.2e-3, "r1": 0.6e-3, "r2r1": 0.5e-3}
 
 # Measured figures that the derivation of M2 starts from.
@@ -96,19 +99,52 @@ ALLOCATION = {"sink": 1.0e-3, "load": 0.8e-3, "input": 1.2e-3, "r1": 0.6e-3, "r2
 # The settling model below is checked against it, and the largest ratio of bench to model is kept as the
 # model's error.
 SETTLE_STUDY = {60e-6: (160, 190, 138), 45e-6: (191, 235, 165), 30e-6: (231, 296, 198), 20e-6: (274, 358, 234)}
-# make assembled of commit 9ba629a (doc/layout.md, Every row on the assembly), at M2 = 60 uA a side:
-# the extracted sub-cells wired as the schematic, capacitance alone, against the schematic in the same
-# run (settling, THD) and against this script's prediction for the same sizes (pm_dm 81.4 / 82.8 / 79.0
-# deg, hold drift 0.0074 / 0.0094 / 0.0064 mV), at tt / ss_125c_1v62 / ff_m40c_1v98.
-# pm_cm against this script's 88.4 / 88.2 / 88.5 deg, hold_isolation against its 0.041 / 0.053 / 0.035 mV.
-EXTRACTION = {
-    "tt": {"settle": 172.6 / 159.8, "thd_db": -95.4 - -90.9, "pm": 75.3 - 81.4, "drift": 0.023 / 0.0074,
-           "pm_cm": 85.8 - 88.4, "isolation": 0.023 / 0.041},
-    "ss_125c_1v62": {"settle": 229.9 / 190.4, "thd_db": -88.1 - -90.7, "pm": 75.4 - 82.8, "drift": 0.049 / 0.0094,
-                     "pm_cm": 86.0 - 88.2, "isolation": 0.050 / 0.053},
-    "ff_m40c_1v98": {"settle": 146.0 / 138.2, "thd_db": -92.2 - -90.2, "pm": 73.2 - 79.0, "drift": 0.027 / 0.0064,
-                     "pm_cm": 85.6 - 88.5, "isolation": 0.0084 / 0.035},
+# Each run of make assembled: the extracted sub-cells wired as the schematic, capacitance alone, at
+# tt / ss_125c_1v62 / ff_m40c_1v98. settle and thd_db are taken against the schematic of the same run,
+# pm, pm_cm, drift and isolation against this script's figure for the same sizes. The derivation takes the
+# worst shift of every run, so that a new run can keep or raise M2 but not lower it.
+EXTRACTION_RUNS = {
+    # commit 9ba629a, M2 60 uA a side (doc/layout.md, Every row on the assembly, says which tree the
+    # commit names); this script then gave pm_dm 81.4 / 82.8 / 79.0 deg, pm_cm 88.4 / 88.2 / 88.5 deg,
+    # drift 0.0074 / 0.0094 / 0.0064 mV and isolation 0.041 / 0.053 / 0.035 mV
+    "9ba629a": {
+        "tt": {"settle": 172.6 / 159.8, "thd_db": -95.4 - -90.9, "pm": 75.3 - 81.4, "drift": 0.023 / 0.0074,
+               "pm_cm": 85.8 - 88.4, "isolation": 0.023 / 0.041},
+        "ss_125c_1v62": {"settle": 229.9 / 190.4, "thd_db": -88.1 - -90.7, "pm": 75.4 - 82.8,
+                         "drift": 0.049 / 0.0094, "pm_cm": 86.0 - 88.2, "isolation": 0.050 / 0.053},
+        "ff_m40c_1v98": {"settle": 146.0 / 138.2, "thd_db": -92.2 - -90.2, "pm": 73.2 - 79.0,
+                         "drift": 0.027 / 0.0064, "pm_cm": 85.6 - 88.5, "isolation": 0.0084 / 0.035},
+    },
+    # commit 9b49278, M2 40 uA a side (doc/sh_tia.md, Second-stage current); this script gave pm_dm
+    # 82.42 / 83.79 / 80.01 deg, pm_cm 88.37 / 88.22 / 88.49 deg, drift 0.0093 / 0.0120 / 0.0078 mV and
+    # isolation 0.0521 / 0.0678 / 0.0431 mV
+    "9b49278": {
+        "tt": {"settle": 214.179 / 199.331, "thd_db": -85.459 - -85.104, "pm": 76.07 - 82.42,
+               "drift": 0.0306 / 0.0093, "pm_cm": 85.69 - 88.37, "isolation": 0.032 / 0.0521},
+        "ss_125c_1v62": {"settle": 281.37 / 249.96, "thd_db": -94.129 - -91.61, "pm": 76.22 - 83.79,
+                         "drift": 0.0689 / 0.0120, "pm_cm": 85.86 - 88.22, "isolation": 0.0677 / 0.0678},
+        "ff_m40c_1v98": {"settle": 181.882 / 170.612, "thd_db": -85.326 - -84.273, "pm": 73.93 - 80.01,
+                         "drift": 0.0442 / 0.0078, "pm_cm": 85.50 - 88.49, "isolation": 0.010 / 0.0431},
+    },
 }
+# shifts in which a lower figure is worse; in the others a higher one is
+LOWER_IS_WORSE = ("pm", "pm_cm")
+
+
+def worst_shifts(runs):
+    """The worst shift of every run at each corner and for each figure."""
+    corners = {corner for run in runs.values() for corner in run}
+    result = {}
+    for corner in sorted(corners):
+        keys = {key for run in runs.values() for key in run.get(corner, {})}
+        result[corner] = {}
+        for key in sorted(keys):
+            values = [run[corner][key] for run in runs.values() if key in run.get(corner, {})]
+            result[corner][key] = min(values) if key in LOWER_IS_WORSE else max(values)
+    return result
+
+
+EXTRACTION = worst_shifts(EXTRACTION_RUNS)
 
 
 def extraction_shift(corner_name, key):
@@ -116,7 +152,7 @@ def extraction_shift(corner_name, key):
     if corner_name in EXTRACTION:
         return EXTRACTION[corner_name][key]
     values = [entry[key] for entry in EXTRACTION.values()]
-    return min(values) if key in ("pm", "pm_cm") else max(values)
+    return min(values) if key in LOWER_IS_WORSE else max(values)
 
 
 PROBES = [
