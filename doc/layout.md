@@ -156,6 +156,15 @@ differs from main only in the order of amp_rbias (832a49f). Runs named by
 those commits were made on their trees; the CI run of main that stands
 beside them is named where it is used.
 
+The sizes changed after these runs (M2 at 40 uA a side and fewer, wider
+fingers; `doc/sh_tia.md`, Second-stage current from the extraction), so
+every figure of this section is of the earlier sizes. On the new sizes
+(commit 9b49278, `signoff run --only drc,lvs,pex` on cores 2 to 7) the
+sub-cells stay clean in DRC, LVS and extraction, sh_tia_amp holds 491
+devices in 131,220 um2, `make check-centroid` passes 24 of 24 groups and
+`make check-coupling` 35 of 35 clock and pair couplings within 0.05 fF, with
+0.001 fF into vbn.
+
 The figures below come from the CI run of commit 9ba629a on a fresh clone,
 on two cores, on 2026-12-25 (1,708 s for the whole of `.ci/run`, while
 `make assembled` ran on six other cores of the machine), except where a

@@ -7,8 +7,8 @@ input resistors 2R1 turn the input into a current at each TIA input node X,
 R1 feeds the output back, and the differential gain is -R1/2R1 = -0.5. In hold
 S1 opens between the first stage and the gate G of the second stage, and Cc
 holds the output. This page describes the circuit as `blocks/sh_tia/size.py`
-sizes it and `blocks/sh_tia/netlist.py` writes it. Its layout is a later
-step, so every figure below is from the schematic.
+sizes it and `blocks/sh_tia/netlist.py` writes it. Each figure names the run
+that made it; `doc/layout.md` describes the layout of the sub-cells.
 
 ## Running the sizing
 
@@ -21,7 +21,8 @@ step, so every figure below is from the schematic.
 size.py sweeps eleven probe devices in VGS at the five process sections and
 -40 C, 27 C and 125 C (the supply enters through the terminal voltages), and
 the res_high_po and cap_mim_m3_1 units at the three passive corners. The sweep
-takes about 5 s on two cores. It tells the sections apart by the threshold
+takes about 5 s on two cores; the search for M2 that follows (next sections)
+takes about 35 s of one core. It tells the sections apart by the threshold
 shifts in their parameter files, because the names of the mixed sections read
 the other way round from what they do to the NMOS: `fs` is slow NMOS with fast
 PMOS. `--reuse` sizes from an existing device table, and a missing or
@@ -31,13 +32,13 @@ incomplete table stops the script.
 
 | Part | Devices | Purpose |
 |---|---|---|
-| Second stage | M1 (PMOS, 20 x 4/0.5) with M2 (NMOS, 60 uA), Rc and Cc from the drain to G | common-source driver of the 5 pF load and R1 |
+| Second stage | M1 (PMOS, 12 x 5/0.5) with M2 (NMOS, 40 uA, 8 x 2/1), Rc (3 units) and Cc from the drain to G | common-source driver of the 5 pF load and R1 |
 | First stage | M12 (NMOS common gate, 20 uA) from X to D, M4 (PMOS, L = 8 um, degenerated) from vdd to D | current input at X, output D |
-| Sink | NMOS 68 x 8/4 over 24 units of res_high_po at each X, gate on vcntl | takes the static current of the resistors and M4's current |
+| Sink | NMOS 28 x 19.43/4 over 24 units of res_high_po at each X, gate on vcntl | takes the static current of the resistors and M4's current |
 | Local amplifier | small PMOS pair (4 x 4/0.5, 5 uA tail), NMOS mirror, output B on M12's gate | holds X at a node vr, fast |
-| Servo | matched PMOS pair (22 x 10/4, wells on vdd, about 0.64 uA tail), NMOS mirror (2/20), 12 pF PMOS capacitor at vr; it sees X through 101 kohm | moves vr until X sits at vxref, slow |
+| Servo | matched PMOS pair (14 x 15.71/4, wells on vdd, about 0.64 uA tail), NMOS mirror (2/20), 12 pF PMOS capacitor (12 x 20/6) at vr; it sees X through 101 kohm | moves vr until X sits at vxref, slow |
 | Hold reserve | M12x (gate B, drain vdd, 50 uA) and its NMOS sink into a node xs, joined to X by a switch on ck2 | keeps X regulated in hold when the input moves |
-| Switches | S1 (2 x 3/0.15) D to G with its half-size dummy on G; S2 (2 x 6/0.15) D to vclamp with its dummy on D | track and hold |
+| Switches | S1 (2 x 3/0.15) D to G with its half-size dummy on G; S2 (4 x 3/0.15) D to vclamp with its dummy (2 x 3/0.15) on D | track and hold |
 | vclamp | PMOS diode at M1's current density, 20 uA | holds D near the quiescent G in hold |
 | CMFB | PMOS pair at vs and vcmref, NMOS mirror, output vcntl on the sinks | sets the output common mode |
 | Resistor network | R1 (8 units of 2.85/20), 2R1 (16 units), sense divider (0.35/50 units), reference divider (0.69/20 units) | gain, CM sense and the references vxref and vcmref |
@@ -110,13 +111,209 @@ tail is a single 1 um finger off the PMOS rail, and at that width it carries
 about twice its width ratio; size.py assumes the measured current.
 
 Rc places the zero on the output pole, Rc = (1 + CL/Cc)/gm1. With M2 at
-60 uA, the budget's 180 uA for the second stage, the output pole sits near
-3 fu, so the zero adds margin but does not carry it.
+40 uA a side (the next section derives it) the output pole sits near 2.9 fu
+at tt, and Rc of three units (7.3 kohm against the rule's 7.56 kohm) puts
+the zero at 25.9 MHz.
+
+## Second-stage current from the extraction
+
+M2, the second stage's current source, was a constant of the first budget
+(60 uA a side). size.py now derives it (`derive_m2`): the least current, in
+steps of two fingers of the NMOS mirror's 5 uA unit (the vbn row is a
+palindrome, so each device in it takes an even count), whose figures,
+predicted on the extraction, meet every design target at the three
+corners and the nine crossings. M1 is scaled with it at its current density,
+and Rc keeps its rule (1 + CL/Cc)/gm1, rounded to whole units. A figure on
+the extraction is size.py's own figure with the shift that `make assembled`
+measured (`EXTRACTION_RUNS` in size.py; the search takes the worst shift of
+every run, so that a new run can keep M2 or raise it but not lower it):
+
+| Figure | Target in the search | How it is predicted |
+|---|---|---|
+| pm_dm | at least 62 deg at corners, 55 deg at crossings | loop model, plus the shift from size.py to the assembly (-6.1 to -7.6 deg) |
+| pm_cm | at least 45 deg | loop model, plus its shift (-2.2 to -3.0 deg) |
+| settling | at most 360 ns at corners, 450 ns at crossings | slew of the falling output at M2's current into 5 pF and Cc, then the closed half's linear step response (`settling()`), times the model's error against the settle bench (1.20, the largest of 12 points below), times the assembly's ratio to the schematic (1.07 to 1.21) |
+| thd | at most -66 dB | open-loop HD of the second stage over the loop gain at fin, plus its shift |
+| drift | at most 0.5 mV | size.py's drift, which falls with the hold attenuation 1 + a gm1 R1, times the assembly's ratio to it (3.1 to 5.7) |
+| isolation | at most 0.5 mV | size.py's isolation, times its ratio (0.23 to 1.0) |
+| offset | at most 7 mV at 3 sigma | the offset budget |
+| supply | at most 500 uA | sum of the branches |
+| saturation | no branch at or below VDS = VDSAT | the grid of 5 sections x 3 temperatures x 3 supplies x 3 passive corners; a design that fails is refused |
+
+The drift needs little of the attenuation: at 10 uA a side the attenuation
+is 7.0 and the predicted drift 0.12 mV. Settling sets M2. The search as
+size.py prints it (worst corner or crossing of each figure):
+
+| M2 a side | M1 fingers | Rc target / units | least 1 + a gm1 R1 | pm_dm | settling | thd | drift | supply | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| 10 uA | 28 | 15.58 kohm / 6 | 7.0 | 60.6 deg | 737 ns (tt ibias 8uA) | -63.1 dB | 0.131 mV | 336 uA | not met |
+| 20 uA | 4 | 11.40 kohm / 5 | 9.2 | 63.7 deg | 460 ns (fast high-R -40C 1.98V) | -70.2 dB | 0.100 mV | 360 uA | not met |
+| 30 uA | 12 | 9.20 kohm / 4 | 11.3 | 64.1 deg | 373 ns (ss_125c_1v62) | -75.2 dB | 0.081 mV | 384 uA | not met |
+| 40 uA | 12 | 7.56 kohm / 3 | 13.4 | 63.6 deg | 330 ns (fast high-R -40C 1.98V) | -78.9 dB | 0.069 mV | 408 uA | met |
+
+(`python3 blocks/sh_tia/size.py` at the commit that adds this section, with
+the worst shifts of both assemblies; pm_dm's worst point is the crossing
+slow low-R 125C 1.62V, thd and drift are at ss_125c_1v62, supply at tt
+with ibias at 12 uA. The M1 finger counts differ because M1 and its
+replica share one finger width. Derived with the 60 uA assembly's shifts
+alone, at commit 9b49278, the search also stopped at 40 uA. With the 40 uA
+assembly's shifts alone it would stop at 30 uA: its settling ratio at
+ss_125c_1v62 is 1.126 against 1.207, and 30 uA would then read 352 ns at
+its worst point (the crossing fast high-R -40C 1.98V); the worst-of-runs
+rule keeps 40 uA.)
+
+So M2 is 40 uA a side (8 fingers of 2/1), M1 12 fingers of 5/0.5 (60 um),
+Rc three units (7.27 kohm at tt against the rule's 7.56 kohm), gm1 0.77 mS
+and the hold attenuation 14.0 at tt (17.7 at 60 uA).
+
+The settling model was checked against the settle bench of a study of the
+schematic at commit 647b6dd (M2 at 60, 45, 30 and 20 uA a side, M1 scaled
+alike, Rc at its rule): bench over model from 0.96 to 1.20 over the twelve
+points, most at ff_m40c_1v98 and at 60 uA. On the new sizes the bench
+(schematic, `make assembled` of 9b49278) reads 199 / 250 / 171 ns against
+the model's 178 / 225 / 143 ns at tt / ss_125c_1v62 / ff_m40c_1v98,
+ratios 1.12, 1.11 and 1.19, inside that range. tests/test_sh_tia_size.py
+compares the model at tt and 60 uA with a hand calculation (one pole after
+the slew) within 15 %.
+
+### Fewest fingers
+
+Every device is drawn with the fewest fingers that its matching order
+allows, each at most 20 um wide (`fewest()`), and a device and its replica
+share one finger width (`fewest_shared()`). The searches still step the
+area in the old fingers, so the matching areas are unchanged (offset budget
+5.60 mV at 3 sigma against 5.62 mV). M1 20 x 4 um to 12 x 5 um (with M2 at
+40 uA), the vclamp replica 5 x 4 um to 4 x 5 um, the sinks 68 x 8 um to
+28 x 19.43 um, the servo pair 22 x 10 um to 14 x 15.71 um, the servo
+capacitors 48 x 5 um to 12 x 20 um, M2 12 to 8 fingers (its current). M12
+and M12x keep 8 and 20 fingers of 5 um, the only width they share with a
+count that their p n n p order allows; M4 and its diode keep 22 and 11
+fingers of 5 um, which the layout draws in three rows of a hand-made
+order; the unit mirrors and the switches keep their units. The extracted
+amplifier holds 491 devices against 698 (LVS of `signoff run` on the sizes
+of 9b49278, against the CI run of 85b4681), and 59,705 resistors against
+84,513.
+`make op` shows every device that should be saturated saturated at the
+three corners and nine crossings; the least margin is 46 mV (the servo
+mirror ms4n at ss_125c_1v62, fast 125C 1.62V and slow low-R 125C 1.62V).
+size.py refuses a design with a branch out of saturation on its grid: with
+the servo load four times longer the servo load leaves saturation by 179 mV
+at ss 125C 1.62V, and a test checks that refusal.
+
+### Predicted and measured at 40 uA
+
+`make assembled JOBS=6` on commit 9b49278 (2026-12-25, from 08:53 UTC, cores
+2 to 7) ran every bench on the schematic and on the three extracted
+sub-cells wired by the schematic's top netlist (capacitance alone at the
+three corners, wire resistance at tt). "Predicted" is size.py's figure on
+the extraction made before that run (the shifts of the 60 uA assembly);
+"60 uA" is the assembly of commit 9ba629a (doc/layout.md).
+
+| Row | Limit | Corner | size.py, schematic | Schematic | Predicted on the assembly | Assembly, capacitance | Assembly, wire resistance | 60 uA assembly, capacitance |
+|---|---|---|---|---|---|---|---|---|
+| thd_hold | at most -60 dB | tt | -82.9 | -85.1 | -87.4 | -85.5 | -85.8 | -95.4 |
+| | | ss_125c_1v62 | -81.5 | -91.6 | -78.9 | -94.1 | | -88.1 |
+| | | ff_m40c_1v98 | -85.0 | -84.3 | -87.0 | -85.3 | | -92.2 |
+| settling | at most 450 ns | tt | 213 | 199.3 | 230 | 214.2 | 227.6 | 172.6 |
+| | | ss_125c_1v62 | 270 | 250.0 | 326 | 281.4 | | 229.9 |
+| | | ff_m40c_1v98 | 172 | 170.6 | 181 | 181.9 | | 146.0 |
+| pm_dm | at least 55 deg | tt | 82.4 | 81.1 | 76.3 | 76.1 | 76.4 | 75.3 |
+| | | ss_125c_1v62 | 83.8 | 81.7 | 76.4 | 76.2 | | 75.4 |
+| | | ff_m40c_1v98 | 80.0 | 79.2 | 74.2 | 73.9 | | 73.2 |
+| pm_cm | at least 45 deg | tt | 88.4 | 86.0 | 85.8 | 85.7 | 85.6 | 85.8 |
+| | | ss_125c_1v62 | 88.2 | 86.1 | 86.0 | 85.9 | | 86.0 |
+| | | ff_m40c_1v98 | 88.5 | 85.8 | 85.6 | 85.5 | | 85.6 |
+| supply_current | at most 700 uA | tt | 347 | 325.0 | 347 | 325.7 | 326.1 | 365.1 |
+| | | ss_125c_1v62 | 336 | 311.7 | 336 | 312.2 | | 351.3 |
+| | | ff_m40c_1v98 | 361 | 341.3 | 361 | 342.3 | | 382.1 |
+| hold_drift | at most 1 mV | tt | 0.009 | 0.056 | 0.029 | 0.031 | 0.052 | 0.023 |
+| | | ss_125c_1v62 | 0.012 | 0.083 | 0.063 | 0.069 | | 0.049 |
+| | | ff_m40c_1v98 | 0.008 | 0.029 | 0.033 | 0.044 | | 0.027 |
+| pedestal_offset | within 10 mV | tt, mean -/+ 3 sigma of 40 samples | 5.60 (3 sigma) | -6.47 / 7.10 | | -5.80 / 5.93 | not run | -3.74 / 4.85 |
+| pedestal_corners | within 10 mV | tt | | -6e-9 | | -0.033 | -0.949 | -0.032 |
+| | | ss_125c_1v62 | | 3e-8 | | -0.031 | | -0.028 |
+| | | ff_m40c_1v98 | | -2e-9 | | -0.033 | | -0.034 |
+| hold_isolation | at most 1 mV | tt | 0.052 | 0.043 | 0.029 | 0.032 | 0.116 | 0.023 |
+| | | ss_125c_1v62 | 0.068 | 0.077 | 0.064 | 0.068 | | 0.050 |
+| | | ff_m40c_1v98 | 0.043 | 0.027 | 0.010 | 0.010 | | 0.0084 |
+| thd_hold_1v5 (stretch) | at most -60 dB | tt, vdd 1.5 V | | -85.6 | | -87.0 | -87.6 | -96.6 |
+| | | ss_125c_1v62, vdd 1.5 V | | -87.7 | | -84.9 | | -80.3 |
+| | | ff_m40c_1v98, vdd 1.5 V | | -81.4 | | -83.7 | | -93.8 |
+
+size.py's settling column is its model times the model's error (1.20).
+The run took from 08:53 to 09:57 UTC; the two wire-resistance thd runs at
+tt were the last to end, each about 48 minutes of one core (about 60 on the
+60 uA sizes).
+
+Every row is met on the schematic and on the assembly at the three corners,
+with hold_drift at most 0.069 mV on the assembly (0.5 mV asked). The
+predictions made before the run hold for pm_dm and pm_cm to 0.3 deg,
+isolation to 0.004 mV and settling within its model error (predicted
+230 / 326 / 181 ns, measured 214 / 281 / 182 ns). THD came out 1.9 and 1.7
+dB worse than predicted at tt and ff_m40c_1v98 and 15 dB better at
+ss_125c_1v62, and drift 33 % above it at ff_m40c_1v98; both stay far inside
+their targets. size.py's supply is 20 uA above the bench at every corner: it
+counts the hold reserve as drawn all the time.
+
+Against 60 uA the assembly settles 36 to 52 ns slower (the margin to 450 ns
+at ss_125c_1v62 falls from 220 to 169 ns), gains 0.7 to 0.8 deg of pm_dm,
+reads THD 9.9 dB worse at tt and 6.9 dB worse at ff_m40c_1v98 but 6.0 dB
+better at ss_125c_1v62 (25 dB or more inside -60 dB), drifts up to
+0.020 mV more and draws 39 to 40 uA less. The pedestal_offset spread
+on the schematic widened from -7.05 / 6.62 mV to -6.47 / 7.10 mV (mean -/+ 3
+sigma of the same 40 seeds), within the 10 mV limit.
+
+With wire resistance at tt the assembly reads -0.949 mV of pedestal
+against -0.429 mV on the 60 uA sizes, and 0.116 mV of isolation against
+0.064 mV; both stay far inside their limits (10 mV and 1 mV). The
+pedestal with wire resistance is a DC offset of the wiring, which
+doc/layout.md traced on the 60 uA sizes to where the supply ports sit; it
+was not traced on these sizes, whose rows changed their heights and so
+their supply paths. The top cell places the
+supply ports (issue 20), and the wire-resistance forms run there
+(issue 21).
+
+### Supply by branch
+
+size.py's branches at tt (uA, averaged over a clock period): second stage
+118.2 (M1 of both halves, which carries M2 and the currents into R1 and the
+sense string; 158.2 at 60 uA), first stage 40.0, hold reserve 100.0, bias
+rails 40.0, vclamp replica 20.0, local amplifiers and CMFB 12.5, reference
+divider 4.5, clock generator 2.0, ibias 10.0: 347.3 in all (336.4 at
+ss_125c_1v62, 361.2 at ff_m40c_1v98, 407.8 at the ibias-12 uA crossing). The
+supply bench reads 325.0 / 311.7 / 341.3 uA on the schematic.
+
+### Faults predicted on the extraction
+
+size.py predicts each acceptance fault on the extraction, its figure as a
+band over the settling model's error (0.96 to 1.20), and names the row
+nearest to catching it:
+
+| Fault | Row size.py names | Predicted on the extraction | Measured | Caught |
+|---|---|---|---|---|
+| cc_open | pm_dm, ss_125c_1v62 | -8.8 deg (fails) | -25.5 / -39.1 / -20.7 deg on the extracted sub-cells (wire resistance, `signoff run` of a23bcb1) | yes |
+| s1_stuck_closed | hold_drift, every corner | 206 mV (fails) | 530.8 / 513.6 / 526.2 mV on the schematic (same run) | yes |
+| rc_shorted | pm_dm, ff_m40c_1v98 | 58.0 deg (a listed miss) | 60.1 / 59.8 / 58.6 deg on the extracted sub-cells (`signoff run --only faults` of the sizes of 9b49278) | no, listed |
+| mirror_halved | settling, ss_125c_1v62 | 306 to 381 ns (a listed miss) | 285.7 / 332.7 / 241.2 ns on the schematic; 312.9 / 387.8 / 435.4 ns on the capacitance-only assembly of a patched copy of 9b49278 | no, listed |
+
+Measured figures are at tt / ss_125c_1v62 / ff_m40c_1v98. rc_shorted came
+within 0.6 deg of its prediction. mirror_halved's settling on the assembly
+is worst at ff_m40c_1v98, not at ss_125c_1v62 where size.py put it, and
+there it is 1.8 times the schematic's (the fault-free design's ratio is
+1.07); that run was not looked into further. With M2 halved the assembly
+keeps pm_dm 69.7 / 68.8 / 68.5 deg and THD -73.9 / -74.1 / -75.9 dB. Both
+misses stay in `signoff/pending` with these figures. settling is a row of
+the top cell, so until the top cell is drawn signoff judges mirror_halved
+on the schematic's settling. The rc_shorted patch now also sets Rc to two
+units (the resistor array puts the ends of an odd string on opposite
+sides, where one net cannot have both; with both ends on G the count
+changes nothing).
 
 ## Predicted figures
 
-The predictions are from `python3 blocks/sh_tia/size.py` at the commit that
-adds this page. The schematic runs beside them used the same sizes: the loops
+The predictions in this section and the next describe the first sizing, with
+M2 at 60 uA a side (the section above gives the present one). They are from
+`python3 blocks/sh_tia/size.py` at the commit that added this page. The schematic runs beside them used the same sizes: the loops
 by Tian's method in ngspice, the THD from a 66-period transient, the offset
 from 40 seeded mismatch samples of the track operating point, and settling,
 drift and isolation from transients set up as the specification describes
