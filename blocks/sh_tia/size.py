@@ -35,23 +35,24 @@ DRIFT_TARGET = 0.5e-3           # hold_drift on the extraction: half of the 1 mV
                                 # for the top cell's wiring (architecture, Floorplan)
 ISOLATION_TARGET = 0.5e-3       # hold_isolation (the project's own row, at most 1 mV), halved alike
 SETTLE_BAND = 1e-3              # the settle bench's band, 0.1 % of the step
-OFFSET_3SIGMA = 7e-3
-DROOP_LIMIT = 0.3e-3
-FEEDTHROUGH_LIMIT = 0.3e-3
-PEDESTAL_LIMIT = 1e-3
-SUPPLY_TARGET = 500e-6
-HOLD_MARGIN = 10e-6
+OFFSET_3SIGMA = 7e-3            # Sizing table: 3 sigma of the offset sum, so that 40 samples still clear 10 mV
+DROOP_LIMIT = 0.3e-3            # Sizing table: droop over 500 ns at ff and 125 C
+FEEDTHROUGH_LIMIT = 0.3e-3      # Sizing table: hold feedthrough of a full-scale input change
+PEDESTAL_LIMIT = 1e-3           # Sizing table: pedestal after the half-size dummy
+SUPPLY_TARGET = 500e-6          # Sizing table: supply at every corner (the row's limit is 700 uA)
+HOLD_MARGIN = 10e-6             # the least current left in M12 and M12x in hold after a full-scale input change
 
 # architecture choices
 FU_TARGET = 8e6                 # Sizing table: about 8 MHz at tt, for about 35 dB of loop gain at fin (THD)
 UNIT = "2.85/20"                # R1, 2R1 and the sink degeneration share one unit
-R1_UNITS = 8
+R1_UNITS = 8                    # R1 19.4 kohm at tt: with 2R1 it sets the full-scale input current that the
+                                # hold reserve covers, and Cc through fu
 SENSE_UNIT = "0.35/50"
 SENSE_TOP_UNITS = 7             # from each output to vs
 SENSE_BOTTOM_UNITS = 2          # from vs to vss
 DIVIDER_UNIT = "0.69/20"
 DIVIDER_UNITS = 40              # vdd to vss, with the taps vxref and vcmref
-CMREF_UNITS = 5
+CMREF_UNITS = 5                 # vcmref at 5/40 of vdd, within the CMFB pair's input range (its table below)
 MIM_UNIT_UM = 11.2              # the Cc array's unit; fu sets the count (4 units, about 1.03 pF)
 # M2 is derived by derive_m2() below, in steps of two fingers of the NMOS mirror's unit (2/1 at 5 uA):
 # the vbn row is a palindrome, so each device in it takes an even count
