@@ -131,7 +131,7 @@ every run, so that a new run can keep M2 or raise it but not lower it):
 | Figure | Target in the search | How it is predicted |
 |---|---|---|
 | pm_dm | at least 62 deg at corners, 55 deg at crossings | loop model, plus the shift from size.py to the assembly (-6.1 to -7.6 deg) |
-| pm_cm | at least 45 deg | loop model, plus its shift (-2.2 to -3.0 deg) |
+| pm_cm | at least 45 deg | loop model, plus its shift (-2.4 to -3.0 deg) |
 | settling | at most 360 ns at corners, 450 ns at crossings | slew of the falling output at M2's current into 5 pF and Cc, then the closed half's linear step response (`settling()`), times the model's error against the settle bench (1.20, the largest of 12 points below), times the assembly's ratio to the schematic (1.07 to 1.21) |
 | thd | at most -66 dB | open-loop HD of the second stage over the loop gain at fin, plus its shift |
 | drift | at most 0.5 mV | size.py's drift, which falls with the hold attenuation 1 + a gm1 R1, times the assembly's ratio to it (3.1 to 5.7) |
@@ -141,7 +141,7 @@ every run, so that a new run can keep M2 or raise it but not lower it):
 | saturation | no branch at or below VDS = VDSAT | the grid of 5 sections x 3 temperatures x 3 supplies x 3 passive corners; a design that fails is refused |
 
 The drift needs little of the attenuation: at 10 uA a side the attenuation
-is 7.0 and the predicted drift 0.12 mV. Settling sets M2. The search as
+is 7.0 and the predicted drift 0.13 mV. Settling sets M2. The search as
 size.py prints it (worst corner or crossing of each figure):
 
 | M2 a side | M1 fingers | Rc target / units | least 1 + a gm1 R1 | pm_dm | settling | thd | drift | supply | verdict |
@@ -169,7 +169,7 @@ and the hold attenuation 14.0 at tt (17.7 at 60 uA).
 The settling model was checked against the settle bench of a study of the
 schematic at commit 647b6dd (M2 at 60, 45, 30 and 20 uA a side, M1 scaled
 alike, Rc at its rule): bench over model from 0.96 to 1.20 over the twelve
-points, most at ff_m40c_1v98 and at 60 uA. On the new sizes the bench
+points, the largest at ff_m40c_1v98 with 60 and 45 uA. On the new sizes the bench
 (schematic, `make assembled` of 9b49278) reads 199 / 250 / 171 ns against
 the model's 178 / 225 / 143 ns at tt / ss_125c_1v62 / ff_m40c_1v98,
 ratios 1.12, 1.11 and 1.19, inside that range. tests/test_sh_tia_size.py
@@ -198,7 +198,7 @@ three corners and nine crossings; the least margin is 46 mV (the servo
 mirror ms4n at ss_125c_1v62, fast 125C 1.62V and slow low-R 125C 1.62V).
 size.py refuses a design with a branch out of saturation on its grid: with
 the servo load four times longer the servo load leaves saturation by 179 mV
-at ss 125C 1.62V, and a test checks that refusal.
+at ss 125C 1.62V; a test checks that the saturation check finds it.
 
 ### Predicted and measured at 40 uA
 
@@ -252,26 +252,29 @@ isolation to 0.004 mV and settling within its model error (predicted
 230 / 326 / 181 ns, measured 214 / 281 / 182 ns). THD came out 1.9 and 1.7
 dB worse than predicted at tt and ff_m40c_1v98 and 15 dB better at
 ss_125c_1v62, and drift 33 % above it at ff_m40c_1v98; both stay far inside
-their targets. size.py's supply is 20 uA above the bench at every corner: it
-counts the hold reserve as drawn all the time.
+their targets. size.py's supply is 19 to 24 uA above the bench; its
+branches were not compared with the bench one by one.
 
 Against 60 uA the assembly settles 36 to 52 ns slower (the margin to 450 ns
 at ss_125c_1v62 falls from 220 to 169 ns), gains 0.7 to 0.8 deg of pm_dm,
 reads THD 9.9 dB worse at tt and 6.9 dB worse at ff_m40c_1v98 but 6.0 dB
 better at ss_125c_1v62 (25 dB or more inside -60 dB), drifts up to
-0.020 mV more and draws 39 to 40 uA less. The pedestal_offset spread
-on the schematic widened from -7.05 / 6.62 mV to -6.47 / 7.10 mV (mean -/+ 3
-sigma of the same 40 seeds), within the 10 mV limit.
+0.020 mV more and draws 39 to 40 uA less. pedestal_offset on the
+schematic moved from -7.05 / 6.62 mV to -6.47 / 7.10 mV (mean -/+ 3 sigma
+of the same 40 seeds), within the 10 mV limit.
 
 With wire resistance at tt the assembly reads -0.949 mV of pedestal
 against -0.429 mV on the 60 uA sizes, and 0.116 mV of isolation against
 0.064 mV; both stay far inside their limits (10 mV and 1 mV). The
-pedestal with wire resistance is a DC offset of the wiring, which
-doc/layout.md traced on the 60 uA sizes to where the supply ports sit; it
-was not traced on these sizes, whose rows changed their heights and so
-their supply paths. The top cell places the
-supply ports (issue 20), and the wire-resistance forms run there
-(issue 21).
+pedestal bench at tt on copies of the wire-resistance assembly, each with
+one supply's wire resistors inside sh_tia_amp set to 1 mohm (a scratch
+script, 47,138 resistors of vss and 8,515 of vdd), read -0.035 mV with vss
+so shorted, -0.974 mV with vdd, and -0.060 mV with both: the offset is in
+the amplifier's vss wiring, where the two halves' currents reach vss
+through unequal resistance (the capacitance-only assembly reads
+-0.033 mV). Which rows share the unequal path was not traced further; the
+packing of the sub-cells redraws the vss wiring (issue 19) and the top
+cell places the supply ports (issue 20).
 
 ### Supply by branch
 
