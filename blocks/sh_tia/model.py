@@ -41,35 +41,9 @@ class Network:
 
     def solve(self, frequency):
         """Node voltages and voltage-source currents (from plus through the source to minus)."""
+        g, c, b = matrices(self)
         size = len(self.nodes) - 1
-        count = size + len(self.voltages)
-        matrix = np.zeros((count, count), complex)
-        rhs = np.zeros(count, complex)
-        omega = 2j * math.pi * frequency
-        for a, b, conductance, capacitance in self.admittances:
-            y = conductance + omega * capacitance
-            for i, j, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
-                if i >= 0 and j >= 0:
-                    matrix[i, j] += sign * y
-        for a, b, gm, plus, minus in self.sources:
-            for row, row_sign in ((a, 1), (b, -1)):
-                if row < 0:
-                    continue
-                if plus >= 0:
-                    matrix[row, plus] += row_sign * gm
-                if minus >= 0:
-                    matrix[row, minus] -= row_sign * gm
-        for index, (plus, minus, value) in enumerate(self.voltages):
-            row = size + index
-            for node, sign in ((plus, 1), (minus, -1)):
-                if node >= 0:
-                    matrix[row, node] += sign
-                    matrix[node, row] += sign
-            rhs[row] = value
-        for node, value in self.currents:
-            if node >= 0:
-                rhs[node] += value
-        solution = np.linalg.solve(matrix, rhs)
+        solution = np.linalg.solve(g + 2j * math.pi * frequency * c, b.astype(complex))
         voltages = {name: (solution[index] if index >= 0 else 0) for name, index in self.nodes.items()}
         return voltages, solution[size:]
 
