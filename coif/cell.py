@@ -1,6 +1,7 @@
 """Cell: geometry, devices and pins, and the three views."""
 
 import numbers
+from collections import Counter
 from pathlib import Path
 
 import gdstk
@@ -60,6 +61,7 @@ class Cell:
         self.ports = []
         self.prefixes = set()
         self.placed = []
+        self.references = []
 
     # geometry
     def add(self, layer, rect):
@@ -99,7 +101,8 @@ class Cell:
         self.ports.append(name)
 
     def place(self, child, dx, dy, prefix, nets):
-        """Copy a child cell's shapes and devices; nets maps its ports to ours."""
+        """Copy a child cell's shapes and devices, and keep a reference to it
+        for the GDS; nets maps its ports to ours."""
         spice_name(prefix, f"{self.name}: prefix")
         if prefix in self.prefixes:
             raise ValueError(f"{self.name}: prefix {prefix} is used twice")
@@ -112,11 +115,47 @@ class Cell:
         for layer, rect in child.shapes:
             self.shapes.append((layer, rect.moved(dx, dy)))
         self.devices += renamed
+        self.references.append((child, dx, dy))
+
+    def drawn(self):
+        """The cell's own shapes and the children it references.
+
+        Copies of the children are found by value, so that shapes added or
+        filtered after placing stay right. If a copy is gone from self.shapes
+        (shapes moved after placing, or a child changed since), references
+        would no longer give self.shapes, so every shape is returned as the
+        cell's own and none is referenced."""
+        copies = Counter()
+        for child, dx, dy in self.references:
+            copies.update((layer, rect.moved(dx, dy)) for layer, rect in child.shapes)
+        own = []
+        for layer, rect in self.shapes:
+            if copies[layer, rect]:
+                copies[layer, rect] -= 1
+            else:
+                own.append((layer, rect))
+        if +copies:
+            return list(self.shapes), []
+        return own, list(self.references)
 
     # views
-    def gds_cell(self):
+    def gds_cell(self, cells=None):
+        """The GDS cell with its own shapes, pins and labels and one reference
+        for each placed child. cells collects, by name, every cell built
+        below one top cell, so that a child placed twice is built once."""
+        cells = {} if cells is None else cells
+        if self.name in cells:
+            known, out = cells[self.name]
+            if known is not self:
+                raise ValueError(f"two different cells are named {self.name} in one "
+                                 f"hierarchy, and GDS would merge them into one")
+            return out
         out = gdstk.Cell(self.name)
-        for layer, rect in self.shapes:
+        cells[self.name] = (self, out)
+        own, references = self.drawn()
+
+        # own shapes
+        for layer, rect in own:
             number, datatype = LAYERS[layer]
             out.add(gdstk.rectangle((rect.x0, rect.y0), (rect.x1, rect.y1),
                                     layer=number, datatype=datatype))
@@ -127,12 +166,19 @@ class Cell:
                                     layer=number, datatype=datatype))
             number, texttype = LABEL[pin.layer]
             out.add(gdstk.Label(pin.name, (rect.cx, rect.cy), layer=number, texttype=texttype))
+
+        # children
+        for child, dx, dy in references:
+            out.add(gdstk.Reference(child.gds_cell(cells), (dx, dy)))
         return out
 
     def write_gds(self, path):
+        cells = {}
+        self.gds_cell(cells)
+
         # coordinates are integers in nm, which is also the database unit
         library = gdstk.Library(unit=DBU_UM * 1e-6, precision=DBU_UM * 1e-6)
-        library.add(self.gds_cell())
+        library.add(*(out for _, out in cells.values()))
         library.write_gds(str(path))
 
     def spice(self):

@@ -63,3 +63,68 @@ def test_snap_down_floors_negative_values():
     assert snap_down(7) == 5
     assert snap_down(-2.5) == -5
     assert snap_down(-5) == -5
+
+
+def drawn_boxes(cell):
+    """Each polygon of a gdstk cell as (layer, datatype, box) in whole nm."""
+    return sorted((polygon.layer, polygon.datatype,
+                   tuple(round(value) for point in polygon.bounding_box() for value in point))
+                  for polygon in cell.polygons)
+
+
+def two_units():
+    """A parent with one child placed twice and one shape of its own."""
+    child = Cell("unit")
+    child.add("met1", Rect(0, 0, 1000, 300))
+    child.add("li", Rect(0, 0, 500, 500))
+    parent = Cell("pair")
+    parent.place(child, 0, 0, "xa", {})
+    parent.place(child, 2000, 0, "xb", {})
+    parent.add("met2", Rect(0, 0, 3000, 300))
+    parent.pin("p", "inout", "met2", Rect(0, 0, 300, 300))
+    return parent
+
+
+def test_child_placed_twice_is_written_once(tmp_path):
+    parent = two_units()
+    parent.write_gds(tmp_path / "pair.gds")
+    library = gdstk.read_gds(str(tmp_path / "pair.gds"), unit=1e-9)
+    print(f"cells {[cell.name for cell in library.cells]}")
+    assert sorted(cell.name for cell in library.cells) == ["pair", "unit"]
+    top, = library.top_level()
+    assert top.name == "pair"
+    assert [(ref.cell.name, tuple(ref.origin)) for ref in top.references] == \
+        [("unit", (0, 0)), ("unit", (2000, 0))]
+
+    # compare with the flat cell of the same shapes
+    flat = Cell("pair")
+    flat.shapes = list(parent.shapes)
+    flat.pins = parent.pins
+    assert drawn_boxes(top.copy("pair").flatten()) == drawn_boxes(flat.gds_cell())
+
+
+def test_parent_writes_only_its_own_shapes():
+    parent = two_units()
+    parent.add("met3", Rect(0, 0, 300, 300))
+    out = parent.gds_cell()
+    print(f"{len(out.polygons)} polygons, {len(out.references)} references")
+    assert len(out.polygons) == 3
+    assert len(out.references) == 2
+
+
+def test_two_children_of_one_name_fail():
+    parent = Cell("top")
+    for index in range(2):
+        child = Cell("row")
+        child.add("met1", Rect(0, 0, 1000, 300))
+        parent.place(child, 0, 1000 * index, f"x{index}", {})
+    with pytest.raises(ValueError, match="two different cells are named row"):
+        parent.gds_cell()
+
+
+def test_shapes_changed_after_placing_are_written_flat():
+    parent = two_units()
+    parent.shapes = [(layer, rect.moved(0, 1000)) for layer, rect in parent.shapes]
+    out = parent.gds_cell()
+    assert len(out.polygons) == 6
+    assert out.references == []
