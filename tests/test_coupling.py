@@ -1,4 +1,4 @@
-"""blocks/sh_tia/coupling.py: clock coupling into the quiet nets, the halves and the budget into vbn."""
+"""blocks/sh_tia/coupling.py: clock coupling into the quiet nets, the halves, the budget into vbn and the wiring."""
 
 import importlib.util
 from pathlib import Path
@@ -109,6 +109,64 @@ def test_no_miss_and_no_row_passes(capsys):
     status, out = run("balanced.spice", UNLISTED, capsys)
     assert status == 0
     assert "PASS halves: every clock couples into both halves" in out
+
+
+# the wiring of the pairs
+
+def wiring_row(out, p, n):
+    return next(line for line in out.splitlines() if line.startswith(f"{p}/{n} ")).split()
+
+
+def test_the_wiring_of_each_pair_matches_the_hand_sums(capsys):
+    # Every net of wiring.spice has 1 fF to vss. On top of that:
+    #   dp = 1 + 2 (dp__1 to node 0) = 3.0, the 5 fF from dp__1 to dp__2 not counted
+    #   dn = 1 + 0.5 (dn__2 to vdd) = 1.5, so p - n = +1.5
+    #   xp = 1 + 0.3 (to xn) = 1.3
+    #   xn = 1 + 0.3 (to xp) + 1.2 (xn__1 to vdd) = 2.5, so p - n = -1.2
+    #   gp, gn, cp, cn, xsp, xsn = 1.0, so p - n = +0.0
+    status, out = run("wiring.spice", UNLISTED, capsys)
+    assert status == 0
+    assert wiring_row(out, "dp", "dn") == ["dp/dn", "3.0", "1.5", "+1.5"]
+    assert wiring_row(out, "xp", "xn") == ["xp/xn", "1.3", "2.5", "-1.2"]
+    for p, n in [("gp", "gn"), ("cp", "cn"), ("xsp", "xsn")]:
+        assert wiring_row(out, p, n) == [f"{p}/{n}", "1.0", "1.0", "+0.0"]
+
+    # check that the wiring follows the clock table
+    names = [line.split()[0] for line in out.splitlines()]
+    assert names.index("wiring") > names.index("ck2b")
+
+
+def test_the_wiring_counts_ground_and_not_the_pieces_of_one_net():
+    wires = [coupling.Wire("C0", "dp__1", "dp__2", 5e-15), coupling.Wire("C1", "0", "dp__2", 2e-15),
+             coupling.Wire("C2", "dn", "dp", 1e-15)]
+    assert coupling.wiring(wires) == pytest.approx({"dp": 3.0, "dn": 1.0, "0": 2.0})
+
+
+def test_the_wiring_judges_nothing(capsys):
+    # run a listed row without a miss
+    status, out = run("wiring.spice", LISTED, capsys)
+    assert status == 1
+    assert "take the row off" in out
+    assert wiring_row(out, "dp", "dn") == ["dp/dn", "3.0", "1.5", "+1.5"]
+
+    # run the budget into vbn overrun
+    status, out = run("over.spice", UNLISTED, capsys)
+    assert status == 1
+    assert wiring_row(out, "dp", "dn") == ["dp/dn", "1.0", "1.0", "+0.0"]
+
+
+def test_the_wiring_of_p_below_n_is_negative():
+    wires = [coupling.Wire(f"C{index}", net, "vss", 1e-15) for index, net in enumerate(QUIET)]
+    wires.append(coupling.Wire("C10", "gn__4", "0", 4e-16))
+    lines = coupling.wiring_lines(coupling.wiring(wires))
+    assert wiring_row("\n".join(lines), "gp", "gn") == ["gp/gn", "1.0", "1.4", "-0.4"]
+
+
+@pytest.mark.parametrize("name", ["no_xsn.spice", "garbled.spice"])
+def test_no_wiring_is_printed_for_a_netlist_that_fails(capsys, name):
+    status, out = run(name, LISTED, capsys)
+    assert status == 1
+    assert "wiring" not in out
 
 
 # inputs that cannot be read

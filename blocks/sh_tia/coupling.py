@@ -16,6 +16,10 @@ vbn: the clocks together must couple no more than 1 fF into vbn, the gate
 line of the NMOS mirror, whatever PENDING says. The budget comes from the
 drift trace in doc/layout.md (Drift on the assembly).
 
+After the clock table, the wiring capacitance of both nets of each pair is
+printed with their difference. It sums every capacitor from a piece of the
+net to any other node, ground included, and judges nothing.
+
 The netlist is read with the reader of `make cc` (cc_report.py). A netlist
 it cannot read, a clock, vbn or quiet net without a capacitor, and a missing
 or unreadable PENDING fail the run as well.
@@ -51,6 +55,27 @@ def couplings(wires):
         if first != second:
             total[frozenset((first, second))] += wire.farads * 1e15
     return total, nets
+
+
+def wiring(wires):
+    """{net: fF} of every capacitor from a piece of the net to another node;
+    a capacitor between two pieces of one net adds nothing"""
+    total = defaultdict(float)
+    for wire in wires:
+        first, second = (node.split("__")[0] for node in (wire.first, wire.second))
+        if first != second:
+            total[first] += wire.farads * 1e15
+            total[second] += wire.farads * 1e15
+    return total
+
+
+def wiring_lines(capacitance):
+    """Lines of the wiring capacitance of each pair, p, n and p - n"""
+    lines = ["wiring (fF)".ljust(12) + "p".rjust(8) + "n".rjust(8) + "p - n".rjust(8)]
+    for p, n in PAIRS:
+        a, b = capacitance.get(p, 0.0), capacitance.get(n, 0.0)
+        lines.append(f"{p}/{n}".ljust(12) + f"{a:8.1f}{b:8.1f}{a - b:+8.1f}")
+    return lines
 
 
 def report(total, nets):
@@ -138,6 +163,7 @@ def main(argv):
         _, wires = read_netlist(netlist)
         total, nets = couplings(wires)
         lines, halves, into_vbn = report(total, nets)
+        wired = wiring_lines(wiring(wires))
     except (OSError, UnicodeDecodeError, ReportError, CouplingError) as error:
         return cannot_read(netlist, error)
     print(f"coupling: {len(wires)} capacitors on {len(nets)} nets")
@@ -150,6 +176,9 @@ def main(argv):
         return cannot_read(pending, error)
     print(f"coupling: {pending} {'lists' if row_listed else 'does not list'} {HALVES_ROW}")
     print("\n".join(lines))
+
+    # print the wiring of the pairs
+    print("\n".join(wired))
 
     # judge the halves
     status, judgement = judge_halves(halves, row_listed, pending)

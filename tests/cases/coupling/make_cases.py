@@ -34,6 +34,10 @@ write("halves.spice", "the halves at the limit: ck1 into dp/dn 0.35/0.3 fF (dp i
        "C7 ck1b gp 4e-16\n", "C8 gn ck1b 4.51e-16\n"])
 write("balanced.spice", "clocks into vbn 0.5 fF, ck1 0.2 fF into both dp and dn",
       ["C0 ck2 vbn 5e-16\n", "C1 ck1 dp 2e-16\n", "C2 dn ck1 2e-16\n"])
+write("wiring.spice", "wiring of the pairs: dp in two pieces with 5 fF between them and 2 fF to node 0, "
+      "0.5 fF from a piece of dn to vdd, 0.3 fF from xp to xn, 1.2 fF from a piece of xn to vdd",
+      ["C0 dp__1 dp__2 5e-15\n", "C1 dp__1 0 2e-15\n", "C2 dn__2 vdd 5e-16\n",
+       "C3 xp xn 3e-16\n", "C4 xn__1 vdd 1.2e-15\n"])
 write("garbled.spice", "a value that cannot be read (0.5.3e-15)", ["C0 ck2 vbn 0.5.3e-15\n"])
 write("no_value.spice", "a capacitor line without its value", ["C0 ck2 vbn 5e-16\n", "C1 ck1 dp\n"])
 write("no_ck2.spice", "no capacitor on ck2",

@@ -27,7 +27,7 @@ The sample-and-hold sh_tia has its own commands, described in
 | `make full` | the long runs: THD from 256 held samples, and the pedestal row on 200 mismatch samples |
 | `make pictures` | renders the three sh_tia sub-cell layouts to PNG files in `build/sh_tia/pictures/` with KLayout and the kit's layer colours |
 | `make cc` | reads Cc of each half from the extracted amplifier that `signoff run signoff/sh_tia.toml` left in `build/signoff/` |
-| `make check-coupling` | prints the coupling from each clock net into both halves' G, Cc top plate, D, X and xs in the amplifier that `signoff run signoff/sh_tia.toml` extracted, and fails when a clock couples into the two halves of a pair more than 0.05 fF apart (unless `signoff/pending` lists layout:sh_tia_amp:clock_halves) or when the clocks couple more than 1 fF into vbn; `make test` runs it |
+| `make check-coupling` | prints the coupling from each clock net into both halves' G, Cc top plate, D, X and xs in the amplifier that `signoff run signoff/sh_tia.toml` extracted, then the wiring capacitance of each of those nets, and fails when a clock couples into the two halves of a pair more than 0.05 fF apart (unless `signoff/pending` lists layout:sh_tia_amp:clock_halves) or when the clocks couple more than 1 fF into vbn; `make test` runs it |
 | `make assembled` | every sh_tia bench on the three extracted sub-cells wired by the schematic's top netlist: capacitance alone at the three corners, wire resistance at tt, each row beside the schematic (`JOBS=N` sets the cores of each run; a few core-hours, the wire-resistance thd run alone over an hour); outside CI |
 | `python3 blocks/sh_tia/trace.py IN OUT NET ...` | writes a copy of an extracted netlist without the capacitors on the named nets (`A:B`: only those between A and B), for tracing a figure to a node |
 | `signoff run signoff/sh_tia.toml` | the sign-off of sh_tia; `make test` runs it |
