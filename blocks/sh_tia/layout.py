@@ -19,7 +19,11 @@ from coif.shapes import Rect, bounding, snap_down             # noqa: E402
 from netlist import PORTS                                     # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-ROW_GAP = 2000
+# between the bounding boxes of two items whose rings differ: a p-tap
+# keeps diff/tap.11 from an n-well and each implant its own side, and two
+# n-wells of different nets keep nwell.2a
+GAP = 400
+WELL_GAP = 1400
 TRACK_SPACE = 300
 TRACK_STEP = 100
 # nets that a clock edge must not reach except through the switches: the
@@ -29,6 +33,9 @@ TRACK_STEP = 100
 QUIET = {"gp", "gn", "cp", "cn", "dp", "dn", "xp", "xn", "xsp", "xsn", "vbn"}
 CLOCKS = {"trk", "trkb", "dl1", "ck1", "ck1b", "ck2", "ck2b"}
 APART = 3000
+# a quiet pair's trunk from a trunk of no pair; the packed floorplan leaves
+# the corridors beside the clock zone too narrow for APART there
+ASIDE = 1000
 # trunks of the two halves that take mirror-image tracks about the axis
 MIRRORED = [("gp", "gn"), ("cp", "cn"), ("dp", "dn"), ("xp", "xn"), ("xsp", "xsn"),
             ("vop", "von"), ("bp", "bn"), ("xfp", "xfn"), ("nsp", "nsn"), ("n4p", "n4n"),
@@ -42,12 +49,25 @@ SHIELD_WIDTH = 340
 # half the pad that a trunk's via puts on a terminal of each metal
 MARGIN = {"met1": 160, "met2": 185, "met3": 170, "met4": 165}
 POWER_WIDTH = 1500
+# met4 straps between the trunks of one net
+STRAP_WIDTH = {None: 400, "vdd": POWER_WIDTH, "vss": POWER_WIDTH}
+STRAP_SPACE = 300
+# a stretched terminal and its via pad keep this far short of the middle
+# of the gap to a neighbouring item
+HALF_GAP_KEEP = 335
+# the least x that the terminals of one supply trunk share
+SUPPLY_SPAN = 8000
+# via pads on one trunk closer than this are joined
+NOTCH = 800
 # as wide as a via2 pad, so that pads on one trunk leave no notch
 TRUNK_WIDTH = 340
 CAP_TAB = 2800
-AROUND = 20000
 # other met3 keeps capm.11 (1.34 um) from a MiM and capm.2b (1.2 um) from its plate
 CAP_SPACE = 1400
+# rows of each half's servo compensation
+CAP_ROWS = 3
+# no item lies further from the axis than this, unless a plan says
+HALF_WIDTH = 200000
 
 
 def nm(um):
@@ -83,31 +103,33 @@ def row(name, kind, size, fingers, body, sources, **options):
         nets = list(dict.fromkeys([body] + [net for unit in fingers
                                             for net in (unit.left, unit.right)]))
         options["strip_order"] = mirrored_strips(nets)
+    present = {unit.device for unit in fingers}
+    sources = {device: net for device, net in sources.items() if device in present}
     cell = device_row(name, kind, nm(size["w"]), nm(size["l"]), fingers, body, sources,
                       **options)
     cell.nets = {node: node for device in cell.devices for node in device.nodes}
     return cell
 
 
-def resistors(name, size, order, ends, body="vss", ends_at="bottom"):
+def resistors(name, size, order, ends, body="vss", ends_at="bottom", body_side="top"):
     """A unit-resistor array whose resistors run between the nets in ends
     (letter: (first net, last net)); each net's met2 line past the heads is
     its terminal, and the bodies are kept clear of every trunk"""
     w, l = nm(size["w"]), nm(size["l"])
     cell = resistor_array(name, w, l, order, body=body, sparse_ring=True, ends=ends,
                           ends_at=ends_at)
-    # the body through the ring's top side, which the rows above reach
-    # without passing the bodies
+    # the body through one side of the ring, which the rows on that side
+    # reach without passing the bodies
     cell.terminals = [Terminal(pin.name, pin.layer, pin.rect, stretch=True)
                       for pin in cell.pins if pin.name != body]
-    cell.terminals.append(Terminal(body, "met1", cell.ring.sides["top"], stretch=True))
+    cell.terminals.append(Terminal(body, "met1", cell.ring.sides[body_side], stretch=True))
     cell.nets = {net: net for net in cell.ports}
     cell.bodies = bounding(cell.layer("poly_res"))
     return cell
 
 
 def capacitor(name, size, flip=False):
-    """Cc of one half: top plate (the gate side) on met4 with a tab past the
+    """Cc of one half: top plate (the gate side) on met4 with a tab above the
     met3 bottom plate where a via3 can land, bottom plate (the output) met3.
     The tab is at the left and the bottom plate's terminal at the right, or
     the other way round with flip, so that the two halves mirror each other."""
@@ -118,12 +140,12 @@ def capacitor(name, size, flip=False):
     cell = mim_array(name, w, l, side, side)
     capm = cell.bbox(["capm"])
     plate = cell.bbox(["met3"])
-    tab = Rect(capm.x0, plate.y0 - CAP_TAB, capm.x0 + 1000, capm.y0 + 1000)
+    # the tab above the plates, beside the Rc ends that it joins
+    tab = Rect(capm.x0, capm.y1 - 1000, capm.x0 + 1000, plate.y1 + CAP_TAB)
     cell.add("met4", tab)
     bottom = Rect(plate.x1 - 380, plate.y0, plate.x1, plate.y1)
-    # nothing else runs on met4 below the plates, so the tab may stretch
-    foot = Rect(tab.x0, tab.y0, tab.x1, tab.y0 + 400)
-    cell.terminals = [Terminal("top", "met4", foot, stretch=True, y=tab.y0 + 200),
+    foot = Rect(tab.x0, tab.y1 - 400, tab.x1, tab.y1)
+    cell.terminals = [Terminal("top", "met4", foot, y=tab.y1 - 200),
                       Terminal("bottom", "met3", bottom, y=bottom.y0 + 200)]
     cell.nets = {}
     cell.blockage = plate
@@ -161,24 +183,186 @@ def interleave(counts):
 
 # placement
 
-def stack(cell, rows, top=0):
-    """Place rows top to bottom, each centred on x = 0 (the symmetry
-    axis), ROW_GAP apart; rows is a list of (cell, prefix, nets). A row
-    with align = (net, x) has its one terminal on net centred on x instead."""
-    placed = []
-    y = top
-    for child, prefix, nets in rows:
-        box = child.bbox()
-        dx = -snap_down((box.x0 + box.x1) / 2)
-        if getattr(child, "align", None):
-            net, x = child.align
-            bar, = [terminal for terminal in child.terminals if terminal.net == net]
-            dx = snap_down(x - bar.rect.cx)
-        dy = y - box.y1
-        nets = {**child.nets, **nets}
-        placed.append(Placed(cell, child, dx, dy, prefix, nets))
-        y = dy + box.y0 - ROW_GAP
-    return placed, y
+def ring_key(child):
+    ring = getattr(child, "ring", None)
+    return None if ring is None else (ring.kind, ring.net)
+
+
+def flipped(cell):
+    """The cell mirrored about its own x = 0, in place: the n half's row
+    drawn as the mirror image of the p half's"""
+    cell.shapes = [(layer, mirror_x(rect)) for layer, rect in cell.shapes]
+    for pin in cell.pins:
+        pin.rect = mirror_x(pin.rect)
+    cell.terminals = [Terminal(terminal.net, terminal.layer, mirror_x(terminal.rect),
+                               terminal.stretch, terminal.y, terminal.tab)
+                      for terminal in cell.terminals]
+    ring = getattr(cell, "ring", None)
+    if ring is not None:
+        sides = {name: mirror_x(rect) for name, rect in ring.sides.items()}
+        sides["left"], sides["right"] = sides["right"], sides["left"]
+        cell.ring = type(ring)(ring.kind, ring.net, mirror_x(ring.inner), mirror_x(ring.outer),
+                               sides)
+    for name in ("bodies", "blockage"):
+        if getattr(cell, name, None) is not None:
+            setattr(cell, name, mirror_x(getattr(cell, name)))
+    return cell
+
+
+def gap(key, other):
+    """Space between the bounding boxes of two items of rings key and
+    other"""
+    if key is not None and other is not None and key[0] == other[0] == "n":
+        return WELL_GAP
+    return GAP
+
+
+def drop(child, dx, ceiling, boxes):
+    """The dy that puts child, moved by dx, as high as it fits under ceiling
+    and under every item already in boxes: rows of one ring touch (their
+    taps merge into one shared side), any other two keep their gap between
+    bounding boxes"""
+    box, key = child.bbox().moved(dx, 0), ring_key(child)
+    ring = child.ring.outer.moved(dx, 0) if key is not None else None
+    dy = ceiling - box.y1
+    touching = []
+    for other, outer, other_key in boxes:
+        if key is not None and key == other_key and ring.x1 > outer.x0 and ring.x0 < outer.x1:
+            touching.append((other, outer, other_key))
+        else:
+            space = gap(key, other_key)
+            if box.x1 + space > other.x0 and box.x0 - space < other.x1:
+                dy = min(dy, other.y0 - space - box.y1)
+    # a row of the same ring touches the one above, or keeps its full gap
+    # where something else holds it lower
+    for other, outer, other_key in sorted(touching, key=lambda entry: -entry[1].y0):
+        if dy >= outer.y0 - ring.y1:
+            dy = outer.y0 - ring.y1
+        else:
+            dy = min(dy, other.y0 - gap(key, other_key) - box.y1)
+    return dy
+
+
+def column_dx(child, edge, side, touch):
+    """dx that sets the child's inner edge (right for side -1, left for +1)
+    at edge: its ring's outer edge if it touches, else its bounding box"""
+    box = child.ring.outer if touch else child.bbox()
+    return edge - (box.x1 if side < 0 else box.x0)
+
+
+def pack(cell, plan, half_width):
+    """Place the items of plan in order: ("middle", item) centred on the
+    axis x = 0, ("sides", left, right) one item each side of it. An item
+    rises as far as the items placed before it allow (drop); a side item
+    takes, of the places where its inner edge meets the axis or an item
+    already placed on its side, the highest within half_width of the axis,
+    the innermost of equals. Items of one ring may touch; others keep
+    GAP. A row with align = (net, x) has its one terminal on net centred on
+    x instead of the middle."""
+    placed, boxes = [], []
+
+    def put(item, dx, dy=None):
+        child, prefix, nets = item
+        if dy is None:
+            dy = drop(child, dx, 0, boxes)
+        placed.append(Placed(cell, child, dx, dy, prefix, {**child.nets, **nets}))
+        outer = child.ring.outer if ring_key(child) else child.bbox()
+        box = child.bbox().moved(dx, dy)
+        key = ring_key(child)
+        # a row of the clock zone keeps the corridor beside it free for trunks
+        if getattr(child, "corridor", None):
+            box = box.union(Rect(-child.corridor, box.y0, child.corridor, box.y1))
+            key = None
+        boxes.append((box, outer.moved(dx, dy), key))
+
+    def best(item, side):
+        child = item[0]
+        key = ring_key(child)
+        edges = [(side * (GAP // 2), False)]
+        for box, outer, other_key in boxes:
+            space = gap(key, other_key)
+            edges.append((box.x0 - space if side < 0 else box.x1 + space, False))
+            if key is not None and key == other_key:
+                edges.append((outer.x0 if side < 0 else outer.x1, True))
+        options = []
+        for edge, touch in edges:
+            if (edge - side * 0) * side < 0:
+                continue
+            dx = snap_down(column_dx(child, edge, side, touch))
+            box = child.bbox().moved(dx, 0)
+            if box.x0 < -half_width or box.x1 > half_width or (box.x1 > 0 if side < 0 else box.x0 < 0):
+                continue
+            dy = drop(child, dx, 0, boxes)
+            options.append((-(dy + box.y1), abs(dx), dx))
+        if not options:
+            raise ValueError(f"{child.name}: no room within {half_width} nm of the axis")
+        return min(options)[2]
+
+    def twin_place(left, right, ceiling=0):
+        """(left dx, right dx, dy) with the right item the mirror image of
+        the left about the axis, at the highest place both fit, or None
+        where the two differ in size"""
+        if left is None or right is None:
+            return None
+        a, b = left[0].bbox(), right[0].bbox()
+        if (a.width, a.height) != (b.width, b.height):
+            return None
+        key = ring_key(left[0])
+        edges = [(-(GAP // 2), False)]
+        for box, outer, other_key in boxes:
+            edges.append((box.x0 - gap(key, other_key), False))
+            edges.append((-box.x1 - gap(key, other_key), False))
+            if key is not None and key == other_key:
+                edges += [(outer.x0, True), (-outer.x1, True)]
+        options = []
+        for edge, touch in edges:
+            if edge > -(GAP // 2):
+                continue
+            dx = snap_down(column_dx(left[0], edge, -1, touch))
+            box = a.moved(dx, 0)
+            if box.x0 < -half_width:
+                continue
+            right_dx = -box.x1 - b.x0
+            dy = min(drop(left[0], dx, ceiling, boxes), drop(right[0], right_dx, ceiling, boxes))
+            options.append((-(dy + a.y1), -dx, dx, right_dx, dy))
+        if not options:
+            raise ValueError(f"{left[0].name}: no room within {half_width} nm of the axis")
+        _, _, dx, right_dx, dy = min(options)
+        return dx, right_dx, dy
+
+    for entry in plan:
+        if entry[0] == "middle":
+            item = entry[1]
+            child = item[0]
+            box = child.bbox()
+            dx = -snap_down((box.x0 + box.x1) / 2)
+            if getattr(child, "align", None):
+                net, x = child.align
+                bar, = [terminal for terminal in child.terminals if terminal.net == net]
+                dx = snap_down(x - bar.rect.cx)
+            put(item, dx)
+        else:
+            _, left, right, *under = entry
+            ceiling = 0
+            if under:
+                ceiling = next(item.box().y1 for item in placed if item.prefix == under[0])
+            mirrored_dx = twin_place(left, right, ceiling)
+            if mirrored_dx is not None:
+                put(left, mirrored_dx[0], mirrored_dx[2])
+                put(right, mirrored_dx[1], mirrored_dx[2])
+                continue
+            if left is not None:
+                put(left, best(left, -1))
+            if right is not None:
+                put(right, best(right, 1))
+    return placed
+
+
+def fill(cell, placed):
+    """Share of the cell's outline that its rows and arrays cover"""
+    outline = cell.bbox()
+    covered = sum(item.box().width * item.box().height for item in placed)
+    return covered / (outline.width * outline.height)
 
 
 # routing
@@ -187,36 +371,37 @@ def half_width(width):
     return max(width // 2, 185)
 
 
-def spans(terminals, width):
-    """x interval where a trunk can meet every terminal that does not stretch"""
-    low, high = -10**9, 10**9
-    for terminal in terminals:
-        if not terminal.stretch:
-            low = max(low, terminal.rect.x0 + MARGIN[terminal.layer])
-            high = min(high, terminal.rect.x1 - MARGIN[terminal.layer])
-    return low, high
-
-
 def via_y(terminal):
     return terminal.y if terminal.y is not None else snap_down(terminal.rect.cy)
 
 
 def clearance(net, other):
-    """Trunk spacing: the quiet nets keep well away from clocks, and from
-    every trunk that has no mirror image about the axis, so that both
-    halves of a quiet pair see the same neighbours"""
+    """Trunk spacing: the quiet nets keep well away from clocks, and
+    further than usual from every trunk that has no mirror image about the
+    axis, so that both halves of a quiet pair see nearly the same
+    neighbours"""
     if {net, other} & QUIET and {net, other} & CLOCKS:
         return APART
     for first, second in ((net, other), (other, net)):
         if first in QUIET and first in PAIRED and second not in PAIRED and second is not None:
-            return APART
+            return ASIDE
     return TRACK_SPACE
 
 
-def free(net, x, width, y0, y1, taken):
+def free(net, x, width, y0, y1, taken, run=None):
+    """Whether a trunk of net at x keeps clear of every entry of taken: the
+    blockages, and the trunks placed so far, each with the run it belongs
+    to; a trunk of the same net keeps TRACK_SPACE from the other runs'"""
     reach = half_width(width)
-    for ox0, ox1, oy0, oy1, other in taken:
-        if other == net or y1 < oy0 or y0 > oy1:
+    for entry in taken:
+        ox0, ox1, oy0, oy1, other = entry[:5]
+        if y1 < oy0 or y0 > oy1:
+            continue
+        if other == net:
+            if len(entry) < 6 or entry[5] is run:
+                continue
+            if not (x + reach + TRACK_SPACE <= ox0 or x - reach - TRACK_SPACE >= ox1):
+                return False
             continue
         if other == ZONE_NET:
             if net not in CLOCKS and x + reach > ox0 and x - reach < ox1:
@@ -228,91 +413,368 @@ def free(net, x, width, y0, y1, taken):
     return True
 
 
-def candidates(net, terminals, x_range):
-    """Every x where a trunk meets the net's fixed terminals, nearest the
-    middle of its terminals first"""
-    low, high = spans(terminals, 0)
-    if low > high:
-        raise RouteError(f"net {net}: its fixed terminals share no x")
-    if low == -10**9:
-        low, high = x_range
-        centre = sum(t.rect.cx for t in terminals) / len(terminals)
-    else:
-        centre = (low + high) / 2
-    result = sorted(range(snap_down(low), snap_down(high) + 1, 5),
-                    key=lambda x: (abs(x - centre), x))
-    if high - low > 4 * TRACK_STEP:
-        result = [x for x in result if x % TRACK_STEP == 0] or result
-    return result
+def reach(terminal, owner, boxes, x_range):
+    """x interval where a trunk can meet the terminal: over its own metal,
+    or for one that stretches anywhere over its own row, on to the middle
+    of the gap to the next item beside it, and on past the row where no
+    other item lies beside it. The corridor beside a row of the clock zone
+    is that row's own: its terminals stretch across it, others' not into
+    it. boxes holds (box, corridor) of every item, owner the terminal's."""
+    margin = MARGIN[terminal.layer]
+    rect = terminal.rect
+    if not terminal.stretch:
+        return rect.x0 + margin, rect.x1 - margin
+    low, high = x_range
+    own, own_corridor = owner
+    for box, corridor in boxes:
+        if box is own or box.y0 >= rect.y1 + TRACK_SPACE or box.y1 <= rect.y0 - TRACK_SPACE:
+            continue
+        if own_corridor:
+            left = max(box.x1, -own_corridor) + HALF_GAP_KEEP
+            right = min(box.x0, own_corridor) - HALF_GAP_KEEP
+        elif corridor:
+            left, right = corridor + HALF_GAP_KEEP, -corridor - HALF_GAP_KEEP
+        else:
+            # up to the middle of the gap, so that two rows facing each
+            # other never stretch into one another
+            left = (own.x0 + box.x1) // 2 + HALF_GAP_KEEP
+            right = (own.x1 + box.x0) // 2 - HALF_GAP_KEEP
+        if box.cx < rect.cx:
+            low = max(low, min(own.x0 + 185, left))
+        else:
+            high = min(high, max(own.x1 - 185, right))
+    return min(low, rect.x0 + margin), max(high, rect.x1 - margin)
 
 
-def tracks(nets, widths, blockages, x_range, twins=()):
-    """A trunk x for each net: nets bound to a fixed terminal first, then
-    the longest, each at the free x nearest the middle of its terminals; the
-    nets of a mirrored pair together, at x and -x, and each net of twins at
-    an x where -x is free as well, for a second trunk there (returned under
-    (net, "twin")). Two trunks whose y spans overlap keep TRACK_SPACE
-    between pads."""
+class Run:
+    """Terminals of one net that one vertical met3 trunk reaches"""
+
+    def __init__(self, net, terminals, low, high):
+        self.net, self.terminals, self.low, self.high = net, terminals, low, high
+        ys = [via_y(terminal) for terminal in terminals]
+        self.y0, self.y1 = min(ys) - 900, max(ys) + 900
+        self.x = self.twin = self.width = None
+        self.extra = []
+
+    def centre(self):
+        if any(not terminal.stretch for terminal in self.terminals):
+            return (self.low + self.high) / 2
+        mean = sum(terminal.rect.cx for terminal in self.terminals) / len(self.terminals)
+        return min(max(mean, self.low), self.high)
+
+    def candidates(self):
+        """Every x of the run, nearest its centre first"""
+        centre = self.centre()
+        result = sorted(range(snap_down(self.low), snap_down(self.high) + 1, 5),
+                        key=lambda x: (abs(x - centre), x))
+        if self.high - self.low > 4 * TRACK_STEP:
+            result = [x for x in result if x % TRACK_STEP == 0] or result
+        return result
+
+
+def stab(spans):
+    """Fewest groups of (low, high, terminal) that share an x each"""
+    groups = []
+    for low, high, terminal in sorted(spans, key=lambda span: (span[1], span[0])):
+        if groups and low <= groups[-1][1]:
+            groups[-1][0] = max(groups[-1][0], low)
+            groups[-1][2].append(terminal)
+        else:
+            groups.append([low, high, [terminal]])
+    return groups
+
+
+def neighbours(spans):
+    """Groups of (low, high, terminal) taken top down, each growing while
+    the x its members share stays SUPPLY_SPAN wide: a supply's runs stay
+    short and have room for a wide trunk"""
+    groups = []
+    for low, high, terminal in sorted(spans, key=lambda span: -via_y(span[2])):
+        if groups:
+            shared = (max(groups[-1][0], low), min(groups[-1][1], high))
+            if shared[1] - shared[0] >= SUPPLY_SPAN:
+                groups[-1][0], groups[-1][1] = shared
+                groups[-1][2].append(terminal)
+                continue
+        groups.append([low, high, [terminal]])
+    return groups
+
+
+def split(net, low, high, terminals, blockages, width):
+    """Runs of one group, cut where blockages leave the group no x between
+    two of its terminals"""
+    terminals = sorted(terminals, key=via_y)
+    runs, current = [], [terminals[0]]
+    for below, above in zip(terminals, terminals[1:]):
+        if not passable(net, low, high, via_y(below), via_y(above), width, blockages):
+            runs.append(Run(net, current, low, high))
+            current = []
+        current.append(above)
+    runs.append(Run(net, current, low, high))
+    return runs
+
+
+def make_runs(nets, owners, boxes, x_range, blockages, widths):
+    """Runs of every net; the second net of a mirrored pair is grouped on
+    its mirror image, so that its runs mirror the first's"""
+    mirror = {second for _, second in MIRRORED}
+    runs = {}
+    for net, terminals in nets.items():
+        spans = []
+        for terminal in terminals:
+            low, high = reach(terminal, owners[id(terminal)], boxes, x_range)
+            spans.append((-high, -low, terminal) if net in mirror else (low, high, terminal))
+        runs[net] = []
+        groups = stab(spans) if net not in STRAP_WIDTH else neighbours(spans)
+        for low, high, group in groups:
+            if net in mirror:
+                low, high = -high, -low
+            runs[net] += split(net, low, high, group, blockages, widths.get(net, TRUNK_WIDTH))
+    return runs
+
+
+def mirrored_run(run, others):
+    """The unplaced run of others that can take the mirror image of run's
+    track: its x interval holds the mirror of part of run's, and its y span
+    overlaps run's most"""
+    best, most = None, (0, 0)
+    for other in others:
+        if other is run or other.x is not None:
+            continue
+        across = min(run.high, -other.low) - max(run.low, -other.high)
+        along = min(run.y1, other.y1) - max(run.y0, other.y0)
+        if across >= 0 and along > 0 and (along, across) > most:
+            best, most = other, (along, across)
+    return best
+
+
+def tracks(runs, widths, blockages, twins=()):
+    """A trunk x for each run: the supplies' last, and of the others runs
+    bound to a fixed terminal first, then the longest, each at the free x
+    nearest its centre; a run and its
+    mirror image (the partner net's, or the same net's) together at x and
+    -x; a run of a net of twins that is its own mirror image at an x where
+    -x is free as well, for a second trunk there (run.twin), or alone where
+    no such pair is free. Two trunks
+    whose y spans overlap keep TRACK_SPACE between pads."""
     partner = {}
     for first, second in MIRRORED:
-        if first in nets and second in nets:
-            partner[first], partner[second] = second, first
-    order = sorted(nets, key=lambda net: (spans(nets[net], 0)[1] - spans(nets[net], 0)[0],
-                                          -(max(map(via_y, nets[net])) -
-                                            min(map(via_y, nets[net]))), net))
+        partner[first], partner[second] = second, first
+    every = [run for net in sorted(runs) for run in runs[net]]
+    order = sorted(every, key=lambda run: (run.net in STRAP_WIDTH, run.high - run.low,
+                                           -(run.y1 - run.y0), run.net, run.low))
     taken = list(blockages)
-    result = {}
-
-    def extent(net):
-        return (min(map(via_y, nets[net])) - 900, max(map(via_y, nets[net])) + 900)
-
-    for net in order:
-        if net in result:
+    for run in order:
+        if run.x is not None:
             continue
-        width = widths.get(net, TRUNK_WIDTH)
-        y0, y1 = extent(net)
-        other = partner.get(net)
-        if net in twins:
-            reach = half_width(width)
-            x = next((x for x in candidates(net, nets[net], x_range)
-                      if abs(x) >= reach + TRACK_SPACE // 2 and free(net, x, width, y0, y1, taken)
-                      and free(net, -x, width, y0, y1, taken)), None)
-            if x is None:
-                raise RouteError(f"net {net}: no free pair of mirrored tracks for it and its twin")
-            result[net], result[(net, "twin")] = x, -x
-            taken.append((x - reach, x + reach, y0, y1, net))
-            taken.append((-x - reach, -x + reach, y0, y1, net))
-            continue
-        if other is None:
-            x = next((x for x in candidates(net, nets[net], x_range)
-                      if free(net, x, width, y0, y1, taken)), None)
-            if x is None:
-                raise RouteError(f"net {net}: no free track")
-            result[net] = x
-            taken.append((x - half_width(width), x + half_width(width), y0, y1, net))
-            continue
+        width = widths.get(run.net, TRUNK_WIDTH)
+        reach_ = half_width(width)
+        y0, y1 = run.y0, run.y1
+        if run.net in twins and abs(run.low + run.high) <= 10:
+            x = next((x for x in run.candidates()
+                      if abs(x) >= reach_ + TRACK_SPACE // 2 and free(run.net, x, width, y0, y1, taken)
+                      and free(run.net, -x, width, y0, y1, taken)), None)
+            if x is not None:
+                run.x, run.twin = x, -x
+                taken.append((x - reach_, x + reach_, y0, y1, run.net, run))
+                taken.append((-x - reach_, -x + reach_, y0, y1, run.net, run))
+                continue
+        other = mirrored_run(run, runs.get(partner.get(run.net, run.net), []))
+        if other is not None:
+            # a mirrored pair: run at x, its mirror at -x, clear of each other
+            x = next((x for x in run.candidates()
+                      if other.low <= -x <= other.high and abs(x) >= reach_ + TRACK_SPACE // 2
+                      and free(run.net, x, width, y0, y1, taken)
+                      and free(other.net, -x, width, other.y0, other.y1, taken)), None)
+            if x is not None:
+                run.x, other.x = x, -x
+                taken.append((x - reach_, x + reach_, y0, y1, run.net, run))
+                taken.append((-x - reach_, -x + reach_, other.y0, other.y1, other.net, other))
+                continue
+            if run.net in QUIET:
+                raise RouteError(f"nets {run.net} and {other.net}: no free pair of mirrored tracks")
 
-        # a mirrored pair: net at x, its partner at -x, clear of each other
-        oy0, oy1 = extent(other)
-        allowed = set(candidates(other, nets[other], x_range))
-        reach = half_width(width)
-        for x in candidates(net, nets[net], x_range):
-            if (-x in allowed and abs(x) >= reach + TRACK_SPACE // 2 and
-                    free(net, x, width, y0, y1, taken) and
-                    free(other, -x, width, oy0, oy1, taken)):
-                break
+        # alone, where no mirrored pair of tracks is free for a net that is
+        # not quiet
+        x = next((x for x in run.candidates() if free(run.net, x, width, y0, y1, taken)), None)
+        if x is None and width > TRUNK_WIDTH:
+            # a supply trunk with no room for its width takes a narrow one
+            width, reach_ = TRUNK_WIDTH, half_width(TRUNK_WIDTH)
+            run.width = width
+            x = next((x for x in run.candidates() if free(run.net, x, width, y0, y1, taken)), None)
+        if x is None:
+            raise RouteError(f"net {run.net}: no free track at {run.low} to {run.high}")
+        run.x = x
+        taken.append((x - reach_, x + reach_, y0, y1, run.net, run))
+    return taken
+
+
+def strap_free(net, width, x0, x1, y, straps, blocked):
+    """Whether a met4 strap of net from x0 to x1 at y keeps clear of the
+    other straps and of met4's blockages"""
+    for other, ox0, ox1, oy, owidth in straps:
+        if other != net and x0 - STRAP_SPACE < ox1 and x1 + STRAP_SPACE > ox0 and \
+                abs(y - oy) < (width + owidth) // 2 + STRAP_SPACE:
+            return False
+    for bx0, bx1, by0, by1, other in blocked:
+        if other == net or (other == ZONE_NET and net not in QUIET):
+            continue
+        if x0 - STRAP_SPACE < bx1 and x1 + STRAP_SPACE > bx0 and \
+                y - width // 2 - STRAP_SPACE < by1 and y + width // 2 + STRAP_SPACE > by0:
+            return False
+    return True
+
+
+def passable(net, low, high, y0, y1, width, blockages):
+    """Whether a trunk of net at some x from low to high can run from y0 to
+    y1 past every blockage"""
+    reach_ = half_width(width)
+    spans = []
+    for x0, x1, by0, by1, other, *_ in blockages:
+        if other == net or y1 < by0 or y0 > by1:
+            continue
+        if other == ZONE_NET:
+            if net in CLOCKS:
+                continue
+            spans.append((x0 - reach_, x1 + reach_))
         else:
-            raise RouteError(f"nets {net} and {other}: no free pair of mirrored tracks")
-        result[net], result[other] = x, -x
-        taken.append((x - reach, x + reach, y0, y1, net))
-        taken.append((-x - reach, -x + reach, oy0, oy1, other))
-    return result
+            space = clearance(net, other)
+            spans.append((x0 - reach_ - space, x1 + reach_ + space))
+    for x0, x1 in sorted(spans):
+        if low > high:
+            return False
+        if x0 > low:
+            return True
+        low = max(low, x1)
+    return low <= high
 
 
-def trunk(cell, x, terminals, width):
-    """A vertical met3 run at x through every terminal's via point, each
-    terminal extended to x along its own metal where it stretches"""
-    ys = []
+def reachable(run, y, width, blockages):
+    """Whether some x of the run lets its trunk carry on to y past every
+    blockage"""
+    if run.y0 + 450 <= y <= run.y1 - 450:
+        return True
+    return passable(run.net, run.low, run.high, min(run.y0, y - 450), max(run.y1, y + 450),
+                    width, blockages)
+
+
+def strap_groups(net, runs, y, width, trunk_width, blockages, blocked, straps):
+    """Runs of net that a met4 strap at y joins: those that reach y, cut
+    into groups wherever the strap between two neighbours would meet a
+    blockage or another strap"""
+    near = sorted((run for run in runs if reachable(run, y, trunk_width, blockages)),
+                  key=lambda run: run.centre())
+    groups, current = [], []
+    for run in near:
+        if current and not strap_free(net, width, current[-1].centre(), run.centre(), y,
+                                      straps, blocked):
+            groups.append(current)
+            current = []
+        current.append(run)
+    groups.append(current)
+    return [group for group in groups if len(group) > 1]
+
+
+def plan_straps(runs, widths, blockages, blocked):
+    """met4 straps joining the runs of each net into one: at each step the
+    strap that joins the most separate parts, nearest the middle of the net,
+    each of its runs carried on to it; the n net of a mirrored pair tries
+    its p net's places first. Returns (net, runs, y, width) for each
+    strap, its x extent the runs' centres until the trunks are placed."""
+    partner = {}
+    for first, second in MIRRORED:
+        partner[first], partner[second] = second, first
+    plans = []
+    # the quiet pairs first and the supplies last, whose wide straps have
+    # the most places to go
+    order = sorted(runs, key=lambda net: (net in STRAP_WIDTH, net not in PAIRED,
+                                          net in {second for _, second in MIRRORED}, net))
+    for net in order:
+        if len(runs[net]) < 2:
+            continue
+        width = STRAP_WIDTH.get(net, STRAP_WIDTH[None])
+        trunk_width = widths.get(net, TRUNK_WIDTH)
+        part = {id(run): index for index, run in enumerate(runs[net])}
+        ys = sorted(via_y(terminal) for run in runs[net] for terminal in run.terminals)
+        target = ys[len(ys) // 2]
+        low = min(run.y0 for run in runs[net]) + 450
+        high = max(run.y1 for run in runs[net]) - 450
+        preferred = [y for other, _, y, _ in plans if other == partner.get(net)]
+        options = preferred + sorted(range(snap_down(low), snap_down(high) + 1, 250),
+                                     key=lambda y: (abs(y - target), y))
+        while len(set(part.values())) > 1:
+            best, best_gain = None, 0
+            for y in options:
+                for group in strap_groups(net, runs[net], y, width, trunk_width, blockages,
+                                          blocked, [(n, min(r.centre() for r in g),
+                                                     max(r.centre() for r in g), yy, w)
+                                                    for n, g, yy, w in plans]):
+                    gain = len({part[id(run)] for run in group}) - 1
+                    if gain > best_gain:
+                        best, best_gain = (group, y), gain
+                if best_gain and y not in preferred:
+                    break
+            if best is None:
+                raise RouteError(f"net {net}: no free y for a met4 strap that joins its "
+                                 f"{len(set(part.values()))} parts")
+            group, y = best
+            joined = {part[id(run)] for run in group}
+            for run in runs[net]:
+                if part[id(run)] in joined:
+                    part[id(run)] = min(joined)
+            for run in group:
+                run.extra.append(y)
+                run.y0, run.y1 = min(run.y0, y - 450), max(run.y1, y + 450)
+            plans.append((net, group, y, width))
+    return plans
+
+
+def strap_nets(plans, widths, taken, blocked):
+    """The straps of plan_straps at the trunks' x. A strap that meets
+    another or a blockage there moves to the nearest y where it is free
+    and every trunk of its group can be carried on to it."""
+    straps = []
+    for net, group, planned, width in plans:
+        xs = [x for run in group for x in (run.x, run.twin) if x is not None]
+        x0, x1 = min(xs) - width // 2, max(xs) + width // 2
+        # up to a micron past the trunks' ends, over the row ends
+        low = min(run.y0 for run in group) - 550
+        high = max(run.y1 for run in group) + 550
+        options = [planned] + sorted(range(snap_down(low), snap_down(high) + 1, 100),
+                                     key=lambda y: (abs(y - planned), y))
+        y = next((y for y in options if strap_free(net, width, x0, x1, y, straps, blocked) and
+                  all(carried(run, y, widths, taken) for run in group)), None)
+        if y is None:
+            raise RouteError(f"net {net}: no free y for its met4 strap where its trunks meet")
+        straps.append((net, x0, x1, y, width))
+        for run in group:
+            if y != planned:
+                run.extra[run.extra.index(planned)] = y
+            if not run.y0 + 450 <= y <= run.y1 - 450:
+                run.y0, run.y1 = min(run.y0, y - 450), max(run.y1, y + 450)
+                reach_ = half_width(run.width or widths.get(run.net, TRUNK_WIDTH))
+                for x in (run.x, run.twin):
+                    if x is not None:
+                        taken.append((x - reach_, x + reach_, run.y0, run.y1, run.net, run))
+    return straps
+
+
+def carried(run, y, widths, taken):
+    """Whether the run's trunks, where they are, can be carried on to y"""
+    if run.y0 + 450 <= y <= run.y1 - 450:
+        return True
+    y0, y1 = min(run.y0, y - 450), max(run.y1, y + 450)
+    width = run.width or widths.get(run.net, TRUNK_WIDTH)
+    return all(free(run.net, x, width, y0, y1, taken, run) for x in (run.x, run.twin)
+               if x is not None)
+
+
+def trunk(cell, x, terminals, width, extra=(), joined=None):
+    """A vertical met3 run at x through every terminal's via point and on
+    to each y of extra, each terminal extended to x along its own metal
+    where it stretches"""
+    ys = list(extra)
+    pads = []
     for terminal in terminals:
         y = via_y(terminal)
         rect = terminal.rect
@@ -324,38 +786,49 @@ def trunk(cell, x, terminals, width):
                                           max(rect.x1, x + 185), rect.y1))
         if terminal.layer in ("met1", "met2"):
             via_stack(cell, x, y, terminal.layer, "met3")
+            pads.append(y)
         elif terminal.layer == "met4":
             via_stack(cell, x, y, "met3", "met4")
         ys.append(y)
+    if joined is not None:
+        joined.setdefault((terminals[0].net, x), []).extend(pads)
     # met3.6 asks 0.24 um2 of a short trunk
     low, high = min(ys), max(ys)
     short = max(0, snap_down(240000 / width) - (high - low) - width)
     low, high = low - snap_down(short / 2 + 5), high + snap_down(short / 2 + 5)
-    return run(cell, "met3", (x, low), (x, high), width=width)
+    # the ends reach no further past the last via than its pad, so that a
+    # wide trunk stays inside the rows it joins
+    half = snap_down(width / 2)
+    end = min(half, 200)
+    return cell.add("met3", Rect(x - half, low - end, x - half + width, high + end))
 
 
-def route(cell, placed, extra=(), widths=None, blockages=(), x_range=None, zone=False,
-          twins=()):
-    """Join the terminals of every net of the placed rows by one trunk each;
-    returns each net's trunk. With zone, the clock trunks keep to the
-    axis between two vss shields. Each net of twins has a second trunk at
-    the mirror image of its first, through every terminal that stretches,
-    so that both halves reach that net alike."""
-    nets = {}
+def route(cell, placed, widths=None, blockages=(), zone=False, twins=()):
+    """Join the terminals of every net of the placed items: each group of
+    terminals that one x reaches by a met3 trunk, the trunks of one net by
+    a met4 strap; returns a trunk of each net. With zone, the clock trunks
+    keep to the axis between two vss shields. A trunk of a net of twins
+    that is its own mirror image has a second trunk at -x, through every
+    terminal that stretches, so that both halves reach that net alike."""
+    nets, owners, boxes = {}, {}, []
     for item in placed:
+        box = (item.box(), getattr(item.child, "corridor", 0))
+        boxes.append(box)
         for terminal in item.terminals():
             nets.setdefault(terminal.net, []).append(terminal)
-    for terminal in extra:
-        nets.setdefault(terminal.net, []).append(terminal)
+            owners[id(terminal)] = box
     widths = widths or {}
-    # no trunk crosses a resistor body, so a trunk that must pass an array
-    # goes round its end, past the widest row where need be
+    outline = bounding(box for box, _ in boxes)
+    x_range = (outline.x0 + 400, outline.x1 - 400)
+
+    # no trunk or strap crosses a resistor body
     blockages = list(blockages)
     for item in placed:
         bodies = getattr(item.child, "bodies", None)
         if bodies is not None:
             band = bodies.moved(item.dx, item.dy)
             blockages.append((band.x0, band.x1, band.y0, band.y1, None))
+    blocked = [(x0, x1, y0, y1, None) for x0, x1, y0, y1, *_ in blockages]
     shields = []
     if zone:
         ys = [via_y(terminal) for net in CLOCKS & set(nets) for terminal in nets[net]]
@@ -363,25 +836,67 @@ def route(cell, placed, extra=(), widths=None, blockages=(), x_range=None, zone=
         # other trunks also keep APART from the ends of the clock trunks
         blockages.append((-ZONE, ZONE, y0 - APART, y1 + APART, ZONE_NET))
         sides = [terminal for terminal in nets["vss"] if terminal.layer == "met1" and
-                 y0 <= via_y(terminal) <= y1]
+                 y0 - APART <= via_y(terminal) <= y1 + APART and -ZONE < terminal.rect.cx < ZONE]
         if not sides:
             raise RouteError("no vss ring side among the clock rows to hold the shields")
+        # the ring sides in the zone reach vss through the shields alone
+        nets["vss"] = [terminal for terminal in nets["vss"] if terminal not in sides]
         for sign in (-1, 1):
             x = sign * (ZONE - SHIELD_WIDTH // 2)
-            blockages.append((x - SHIELD_WIDTH // 2, x + SHIELD_WIDTH // 2, y0, y1, "vss"))
-            shields.append((x, sides))
-    box = cell.bbox()
-    x_range = x_range or (box.x0 - AROUND, box.x1 + AROUND)
-    xs = tracks(nets, widths, blockages, x_range, twins)
-    trunks = {net: trunk(cell, xs[net], nets[net], widths.get(net, TRUNK_WIDTH))
-              for net in sorted(nets)}
-    for net in twins:
-        stretching = [terminal for terminal in nets[net] if terminal.stretch]
-        if not stretching:
-            raise RouteError(f"net {net}: no terminal that stretches for its twin trunk")
-        trunk(cell, xs[(net, "twin")], stretching, widths.get(net, TRUNK_WIDTH))
-    for x, sides in shields:
-        trunk(cell, x, sides, SHIELD_WIDTH)
+            shield = Run("vss", sides, x, x)
+            shield.x, shield.width = x, SHIELD_WIDTH
+            # over the whole span of the clock trunks
+            shield.extra = [min(ys), max(ys)]
+            shields.append(shield)
+            blockages.append((x - SHIELD_WIDTH // 2, x + SHIELD_WIDTH // 2, y0 - APART, y1 + APART,
+                              "vss", shield))
+        # no strap of a quiet net crosses the clock trunks
+        blocked.append((-ZONE, ZONE, y0 - APART, y1 + APART, ZONE_NET))
+
+    runs = make_runs(nets, owners, boxes, x_range, blockages, widths)
+    runs["vss"] = runs.get("vss", []) + shields
+    plans = plan_straps(runs, widths, blockages, blocked)
+    taken = tracks(runs, widths, blockages, twins)
+    straps = strap_nets(plans, widths, taken, blocked)
+    cell.runs, cell.straps = runs, straps
+
+    # draw trunks, straps and shields
+    trunks, pads = {}, {}
+    for net in sorted(runs):
+        for item in runs[net]:
+            width = item.width or widths.get(net, TRUNK_WIDTH)
+            rect = trunk(cell, item.x, item.terminals, width, item.extra, pads)
+            trunks.setdefault(net, rect)
+            if item.twin is not None:
+                stretching = [terminal for terminal in item.terminals if terminal.stretch]
+                if not stretching:
+                    raise RouteError(f"net {net}: no terminal that stretches for its twin trunk")
+                trunk(cell, item.twin, stretching, width, item.extra, pads)
+    cuts = []
+    for (net, group, _, _), (_, x0, x1, y, width) in zip(plans, straps):
+        cell.add("met4", Rect(snap_down(x0), y - width // 2, snap_down(x1) + 5, y + width // 2))
+        for item in group:
+            # a via3 already near on this trunk, or the run's own met4
+            # terminal under the strap, joins it
+            landed = [via_y(terminal) for terminal in item.terminals if terminal.layer == "met4"]
+            for x in (item.x, item.twin):
+                if x is None:
+                    continue
+                near = [cy for cx, cy in cuts if cx == x] + (landed if x == item.x else [])
+                near = [cy for cy in near if abs(y - cy) < NOTCH]
+                if near:
+                    cell.add("met4", Rect(x - 200, min(y, near[0]) - 200, x + 200,
+                                          max(y, near[0]) + 200))
+                    continue
+                via_stack(cell, x, y, "met3", "met4")
+                cuts.append((x, y))
+    # join the met2 pads of two vias at one x too close for met2.2 (the
+    # touching ring sides of two rows)
+    for (_, x), ys in pads.items():
+        ys.sort()
+        for below, above in zip(ys, ys[1:]):
+            if 0 < above - below < NOTCH:
+                cell.add("met2", Rect(x - 185, below, x + 185, above))
     return trunks
 
 
@@ -406,11 +921,14 @@ def cmfb(sizes):
     load = row("cmfb_load", "nfet", halved(devices["mc_load"]),
                split_pair(("mc3", "cm", "cm", "vss"), ("mc4", "vcntl", "cm", "vss")),
                "vss", {"mc3": "vss", "mc4": "vss"})
-    placed, _ = stack(cell, [(tail, "xt", {}), (pair, "xp", {}), (load, "xl", {})])
+    # one shelf: the pair on the axis, its tail and its load beside it
+    placed = pack(cell, [("middle", (pair, "xp", {})),
+                         ("sides", (tail, "xt", {}), (load, "xl", {}))], HALF_WIDTH)
     trunks = route(cell, placed, widths={"vdd": POWER_WIDTH, "vss": POWER_WIDTH})
     label(cell, "sh_tia_cmfb", trunks)
-    cell.matched = [("cmfb_pair", [placed[1]], "vcntl", "cm"),
+    cell.matched = [("cmfb_pair", [placed[0]], "vcntl", "cm"),
                     ("cmfb_load", [placed[2]], "cm", "vcntl")]
+    cell.fill = fill(cell, placed)
     return cell
 
 
@@ -481,13 +999,14 @@ def halves(count, first="p"):
     return [token for pair in pairs(count, first) for token in pair]
 
 
-def amp(sizes):
+def amp_rows(sizes):
+    """Every row and array of the amplifier, (cell, prefix, nets) by prefix;
+    the n half's own rows are mirror images of the p half's"""
     devices, res = sizes["devices"], sizes["resistors"]
-    cell = Cell("sh_tia_amp")
-    rows = []
+    rows = {}
 
     def add(child, prefix, nets=None):
-        rows.append((child, prefix, nets or {}))
+        rows[prefix] = (child, prefix, nets or {})
 
     # output stage: M1 of both halves interleaved, gp gates above, gn below
     specs = {"p": ("m1p", "vdd", "gp", "vop", "n"), "n": ("m1n", "vdd", "gn", "von", "s")}
@@ -578,12 +1097,16 @@ def amp(sizes):
     add(row("amp_m12", "nfet", devices["m12"], groups(halves(devices["m12"]["nf"] // 2), specs),
             "vss", {"m12p": "xp", "m12n": "xn"}), "xm12")
 
-    # M4 loads and their diode, in three rows
+    # M4 loads and their diode, in five rows of ten to twelve fingers
     specs = {"p": ("m4p", "n4p", "vb4", "dp", "n"), "n": ("m4n", "n4n", "vb4", "dn", "s"),
              "d": ("mp4", "np4", "vb4", "vb4", "n")}
-    plans = [palindrome(["p", "n", "p", "n", "d"], [("d", 1)]),
-             palindrome(["n", "p", "n", "p", "d"]),
-             palindrome([("p", 1, True), ("n", 1, True), "p", "n"], ["d"])]
+    plans = [palindrome(["p", "n", ("d", 1, True)], [("d", 1)]),
+             palindrome(["n", "p", ("d", 1, True)], [("d", 1)]),
+             palindrome(["p", "n", ("d", 1, True)], [("d", 1)]),
+             palindrome(["n", "p"], ["d"]),
+             palindrome([("p", 1, True), ("n", 1, True), "p", "n"])]
+    if devices["m4"]["nf"] != 22 or devices["mp4"]["nf"] != 11:
+        raise ValueError("the M4 rows are planned for 22 fingers a half and 11 of the diode")
     for index, order in enumerate(plans):
         add(row(f"amp_m4_{index}", "pfet", devices["m4"], groups(order, specs), "vdd",
                 {"m4p": "n4p", "m4n": "n4n", "mp4": "np4"}), f"xm4_{index}")
@@ -598,15 +1121,18 @@ def amp(sizes):
                    "d": ("n4p", "vdd"), "e": ("vdd", "n4n")}), "xrb")
 
     # local amplifiers of X, one row a half
-    for half, other in (("p", "n"), ("n", "p")):
+    for half in ("p", "n"):
         specs = {"a": (f"ma1{half}", f"ta{half}", f"x{half}", f"b{half}", "n"),
                  "b": (f"ma2{half}", f"ta{half}", f"vr{half}", f"am{half}", "s")}
-        add(row(f"amp_local_{half}", "pfet", devices["ma_in"], groups("abba", specs), "vdd",
-                {f"ma1{half}": f"ta{half}", f"ma2{half}": f"ta{half}"}), f"xla{half}")
-    loads = (split_pair(("ma3p", "amp", "amp", "vss"), ("ma4p", "bp", "amp", "vss")) +
-             split_pair(("ma3n", "amn", "amn", "vss"), ("ma4n", "bn", "amn", "vss"), "s"))
-    add(row("amp_local_load", "nfet", halved(devices["ma_load"]), loads, "vss",
-            {"ma3p": "vss", "ma4p": "vss", "ma3n": "vss", "ma4n": "vss"}), "xlal")
+        local = row(f"amp_local_{half}", "pfet", devices["ma_in"], groups("abba", specs), "vdd",
+                    {f"ma1{half}": f"ta{half}", f"ma2{half}": f"ta{half}"})
+        add(flipped(local) if half == "n" else local, f"xla{half}")
+    for half in ("p", "n"):
+        load = row(f"amp_local_load_{half}", "nfet", halved(devices["ma_load"]),
+                   split_pair((f"ma3{half}", f"am{half}", f"am{half}", "vss"),
+                              (f"ma4{half}", f"b{half}", f"am{half}", "vss")), "vss",
+                   {f"ma3{half}": "vss", f"ma4{half}": "vss"})
+        add(flipped(load) if half == "n" else load, f"xlal{half}")
 
     # PMOS bias mirror from vbp
     order = ["tap", "tan", "mpn", "mpb", "mpn", "mpb", "mpb", "mpn", "mpb", "mpn", "tan", "tap"]
@@ -619,28 +1145,47 @@ def amp(sizes):
             split_pair(("mstp", "tsp", "vbp", "vdd"), ("mstn", "tsn", "vbp", "vdd")), "vdd",
             {"mstp": "vdd", "mstn": "vdd"}), "xst")
 
-    # X servo pairs, one row a half, and their loads
+    # X servo pairs, two rows a half, the second the first reversed, so that
+    # the pair shares a centroid across them
+    count = devices["ms_in"]["nf"]
+    if (count - 2) % 4:
+        raise ValueError(f"the servo rows take 4k + 2 fingers a device, not {count}")
+    orders = [[("a", 1, True)] + ["b", "a"] * ((count - 2) // 4) + [("b", 1)],
+              [("b", 1, True)] + ["a", "b"] * ((count - 2) // 4) + [("a", 1)]]
     for half in ("p", "n"):
         specs = {"a": (f"ms1{half}", f"ts{half}", f"xf{half}", f"vr{half}", "n"),
                  "b": (f"ms2{half}", f"ts{half}", "vxref", f"sm{half}", "s")}
-        count = devices["ms_in"]["nf"] // 2
-        # ms2 takes the middle group, ms1 a single finger at each end
-        order = palindrome([("a", 1, True)] + ["b", "a"] * (count // 2), ["b"])
-        add(row(f"amp_servo_{half}", "pfet", devices["ms_in"], groups(order, specs), "vdd",
-                {f"ms1{half}": f"ts{half}", f"ms2{half}": f"ts{half}"}), f"xsv{half}")
-    loads = (split_pair(("ms3p", "smp", "smp", "vss"), ("ms4p", "vrp", "smp", "vss")) +
-             split_pair(("ms3n", "smn", "smn", "vss"), ("ms4n", "vrn", "smn", "vss"), "s"))
-    add(row("amp_servo_load", "nfet", halved(devices["ms_load"]), loads, "vss",
-            {"ms3p": "vss", "ms4p": "vss", "ms3n": "vss", "ms4n": "vss"}), "xsl")
-    count = devices["ms_comp"]["nf"]
-    for half in ("p", "n"):
-        for index in range(2):
-            add(row(f"amp_servo_c{half}{index}", "pfet", devices["ms_comp"],
-                    units(f"msc{half}", "vdd", f"vr{half}", "vdd", count // 2), "vdd",
-                    {f"msc{half}": "vdd"}), f"xsc{half}{index}")
+        for index, order in enumerate(orders):
+            servo = row(f"amp_servo_{half}{index}", "pfet", devices["ms_in"], groups(order, specs),
+                        "vdd", {f"ms1{half}": f"ts{half}", f"ms2{half}": f"ts{half}"})
+            add(flipped(servo) if half == "n" else servo, f"xsv{half}{index}")
 
-    # X filter resistors
-    add(resistors("amp_rxf", res["rxf"], "abba", {"a": ("xp", "xfp"), "b": ("xn", "xfn")}), "xrx")
+    # servo loads, two rows a half crossed (A B over B A)
+    for half in ("p", "n"):
+        fingers = split_pair((f"ms3{half}", f"sm{half}", f"sm{half}", "vss"),
+                             (f"ms4{half}", f"vr{half}", f"sm{half}", "vss"))
+        for index in range(2):
+            load = row(f"amp_servo_load_{half}{index}", "nfet", halved(devices["ms_load"]),
+                       fingers[2 * index:2 * index + 2], "vss",
+                       {f"ms3{half}": "vss", f"ms4{half}": "vss"})
+            add(flipped(load) if half == "n" else load, f"xsl{half}{index}")
+
+    # servo compensation, CAP_ROWS rows a half
+    count = devices["ms_comp"]["nf"]
+    per_row = [count // CAP_ROWS + (1 if index < count % CAP_ROWS else 0)
+               for index in range(CAP_ROWS)]
+    for half in ("p", "n"):
+        for index, fingers in enumerate(per_row):
+            cap = row(f"amp_servo_c{half}{index}", "pfet", devices["ms_comp"],
+                      units(f"msc{half}", "vdd", f"vr{half}", "vdd", fingers), "vdd",
+                      {f"msc{half}": "vdd"})
+            add(flipped(cap) if half == "n" else cap, f"xsc{half}{index}")
+
+    # X filter resistors, an array a half
+    for half in ("p", "n"):
+        array = resistors(f"amp_rxf_{half}", res["rxf"], "a" * res["rxf"]["series"],
+                          {"a": (f"x{half}", f"xf{half}")})
+        add(flipped(array) if half == "n" else array, f"xrx{half}")
 
     # X sinks in four rows, alternating which half starts (2D common centroid)
     specs = {"p": ("msinkp", "nsp", "vcntl", "xp", "n"), "n": ("msinkn", "nsn", "vcntl", "xn", "s")}
@@ -673,33 +1218,75 @@ def amp(sizes):
             for index, letter in enumerate(letters)}
     add(resistors("amp_rsink", res["rsink"], order, ends, ends_at="top"), "xrs")
 
-    # Cc of each half, side by side on top, and Rc under them
-    cap_p = capacitor("amp_ccp", sizes["capacitors"]["cc"], flip=True)
-    cap_n = capacitor("amp_ccn", sizes["capacitors"]["cc"])
+    # Cc of each half, mirror images, and Rc
+    add(capacitor("amp_ccp", sizes["capacitors"]["cc"], flip=True), "xccp",
+        {"top": "cp", "bottom": "vop"})
+    add(capacitor("amp_ccn", sizes["capacitors"]["cc"]), "xccn", {"top": "cn", "bottom": "von"})
     # Rc of the n half is the mirror image of the p half's, for any count of units
     series = res["rc"]["series"]
     rc_order = mirrored("a" * (series - series // 2) + "b" * (series // 2), {"a": "b", "b": "a"})
-    rc = resistors("amp_rc", res["rc"], rc_order, {"a": ("cp", "gp"), "b": ("gn", "cn")})
-    placed, bottom = stack(cell, [(rc, "xrcc", {})] + rows)
-    top = max(item.box().y1 for item in placed) + ROW_GAP
-    caps = []
-    for child, prefix, nets, right in ((cap_p, "xccp", {"top": "cp", "bottom": "vop"}, False),
-                                       (cap_n, "xccn", {"top": "cn", "bottom": "von"}, True)):
-        box = child.bbox()
-        dx = ROW_GAP // 2 - box.x0 if right else -ROW_GAP // 2 - box.x1
-        caps.append(Placed(cell, child, dx, top - box.y0, prefix, nets))
+    # an odd count of units ends each resistor on both sides: gp and gn at
+    # the bottom towards S1 and M1, cp and cn at the top by the Cc tabs
+    add(resistors("amp_rc", res["rc"], rc_order, {"a": ("gp", "cp"), "b": ("gn", "cn")},
+                  body_side="bottom"), "xrcc")
+    return rows
+
+
+# The amplifier's floorplan, top down: the G cluster (Rc between the Cc
+# plates), S1 and the clock generator on the axis with the servo pairs
+# beside them, then D (M4, M12) and X (SX, M12x, the sinks and their
+# degeneration, the local amplifiers and the X filter), then the bias rows
+# with the servo compensation beside them, and the servo loads. Each side
+# entry puts the p half's item left of the axis and the n half's right;
+# a fourth field keeps the pair from rising above that item's top.
+AMP_PLAN = [
+    ("sides", "xslp0", "xsln0"), ("sides", "xslp1", "xsln1"),
+    ("middle", "xrcc"), ("sides", "xccp", "xccn"), ("sides", "xscp0", "xscn0"),
+    ("middle", "xm1"), ("middle", "xs1"), ("middle", "xckp"), ("middle", "xckn"),
+    ("middle", "xdlp"), ("middle", "xdln"), ("middle", "xs2"),
+    ("sides", "xsvp0", "xsvn0"), ("sides", "xsvp1", "xsvn1"), ("sides", "xrc", "xst"),
+    ("sides", "xib", None),
+    ("middle", "xm4_0"), ("middle", "xm4_1"), ("middle", "xm4_2"), ("middle", "xm4_3"),
+    ("middle", "xm4_4"), ("sides", "xrxp", "xrxn"),
+    ("middle", "xm12"), ("middle", "xsx"), ("middle", "xm12x"),
+    ("sides", "xlap", "xlan", "xm12"), ("sides", "xlalp", "xlaln", "xm12"),
+    ("middle", "xvbn"), ("middle", "xvbp"), ("middle", "xrb"),
+    ("sides", "xscp1", "xscn1"), ("sides", "xscp2", "xscn2"),
+    ("sides", "xsk0", "xsk1"), ("sides", "xsk2", "xsk3"), ("middle", "xrs"),
+]
+AMP_HALF_WIDTH = 88500
+# the rows that the clock trunks join keep side items this far from the
+# axis, so that the trunks of the rows' other nets pass outside the zone
+CORRIDOR = 16000
+ZONE_ROWS = ("xs1", "xckp", "xckn", "xdlp", "xdln", "xs2", "xm12", "xsx", "xm12x")
+
+
+def amp(sizes, plan=None):
+    cell = Cell("sh_tia_amp")
+    rows = amp_rows(sizes)
+    for prefix in ZONE_ROWS:
+        rows[prefix][0].corridor = CORRIDOR
+    plan = plan or AMP_PLAN
+    used = [prefix for entry in plan for prefix in entry[1:3] if prefix]
+    if sorted(used) != sorted(rows):
+        raise ValueError(f"the plan places {sorted(set(used) ^ set(rows))} not once each")
+    entries = [(entry[0], *[rows[prefix] if prefix else None for prefix in entry[1:3]], *entry[3:])
+               for entry in plan]
+    placed = pack(cell, entries, AMP_HALF_WIDTH)
     blockages = []
-    for item in caps:
-        plate = item.child.blockage.moved(item.dx, item.dy).grow(CAP_SPACE - TRACK_SPACE)
-        blockages.append((plate.x0, plate.x1, plate.y0, plate.y1, item.net("bottom")))
+    for item in placed:
+        if getattr(item.child, "blockage", None) is not None:
+            plate = item.child.blockage.moved(item.dx, item.dy).grow(CAP_SPACE - TRACK_SPACE)
+            blockages.append((plate.x0, plate.x1, plate.y0, plate.y1, item.net("bottom")))
     # vss and vdd each on two trunks mirrored about the axis: with one trunk
     # on one side, the half whose sink degeneration ends lie on the other
     # side reached vss through more of the ring (the wire-resistance
     # assembly of commit d5d0cca: -0.94 mV of offset, 0.006 mV with the
     # amplifier's vss wiring taken out)
-    trunks = route(cell, placed + caps, widths={"vdd": POWER_WIDTH, "vss": POWER_WIDTH},
+    trunks = route(cell, placed, widths={"vdd": POWER_WIDTH, "vss": POWER_WIDTH},
                    blockages=blockages, zone=True, twins=("vss", "vdd"))
     label(cell, "sh_tia_amp", trunks)
+    cell.fill = fill(cell, placed)
     by_prefix = {item.prefix: item for item in placed}
     cell.matched = [
         ("amp_m1", ["xm1"], "vop", "von"),
@@ -707,19 +1294,19 @@ def amp(sizes):
         ("amp_reserve", ["xvbn"], "xsp", "xsn"),
         ("amp_m12", ["xm12"], "dp", "dn"),
         ("amp_m12x", ["xm12x"], "xsp", "xsn"),
-        ("amp_m4", ["xm4_0", "xm4_1", "xm4_2"], "dp", "dn"),
+        ("amp_m4", [f"xm4_{index}" for index in range(5)], "dp", "dn"),
         ("amp_sinks", ["xsk0", "xsk1", "xsk2", "xsk3"], "xp", "xn"),
         ("amp_local_p", ["xlap"], "bp", "amp"),
         ("amp_local_n", ["xlan"], "bn", "amn"),
-        ("amp_servo_p", ["xsvp"], "vrp", "smp"),
-        ("amp_servo_n", ["xsvn"], "vrn", "smn"),
+        ("amp_servo_p", ["xsvp0", "xsvp1"], "vrp", "smp"),
+        ("amp_servo_n", ["xsvn0", "xsvn1"], "vrn", "smn"),
         ("amp_vbp_tails", ["xvbp"], "tap", "tan"),
         ("amp_vbp", ["xvbp"], "vbp", "vbn"),
         ("amp_ibias", ["xib"], "ibias", "vbp"),
-        ("amp_local_load_p", ["xlal"], "amp", "bp"),
-        ("amp_local_load_n", ["xlal"], "amn", "bn"),
-        ("amp_servo_load_p", ["xsl"], "smp", "vrp"),
-        ("amp_servo_load_n", ["xsl"], "smn", "vrn"),
+        ("amp_local_load_p", ["xlalp"], "amp", "bp"),
+        ("amp_local_load_n", ["xlaln"], "amn", "bn"),
+        ("amp_servo_load_p", ["xslp0", "xslp1"], "smp", "vrp"),
+        ("amp_servo_load_n", ["xsln0", "xsln1"], "smn", "vrn"),
         ("amp_servo_tail", ["xst"], "tsp", "tsn"),
         ("amp_s1", ["xs1"], "dp", "dn"),
         ("amp_s2", ["xs2"], "dp", "dn"),
@@ -766,24 +1353,33 @@ def rnet(sizes):
     # resistor starts where its partner ends, so that every end line of the
     # n half is the mirror image of the p half's. In each half a and b, and
     # c and d, have equal sums of places, so all four share one centroid.
-    if res["r2r1"]["series"] % 8 or res["r2r1"]["series"] != 2 * res["r1"]["series"]:
-        raise ValueError("2R1 takes a multiple of eight units and twice R1's")
+    if res["r2r1"]["series"] % 16 or res["r2r1"]["series"] != 2 * res["r1"]["series"]:
+        raise ValueError("2R1 takes a multiple of sixteen units and twice R1's")
     partner = {"a": "b", "b": "a", "c": "d", "d": "c"}
-    order = mirrored(("abcbad" + "dabcba") * (res["r2r1"]["series"] // 8), partner)
-    wide = resistors("rnet_wide", res["r1"], order,
-                     {"a": ("vip", "xp"), "b": ("xn", "vin"), "c": ("vop", "xp"), "d": ("xn", "von")})
+    order = mirrored(("abcbad" + "dabcba") * (res["r2r1"]["series"] // 16), partner)
+    # each resistor in two halves, one in each of two arrays whose end lines
+    # face each other, joined by the nets w*
+    upper = resistors("rnet_wide_upper", res["r1"], order,
+                      {"a": ("vip", "wa"), "b": ("wb", "vin"), "c": ("vop", "wc"),
+                       "d": ("wd", "von")})
+    lower = resistors("rnet_wide_lower", res["r1"], order,
+                      {"a": ("wa", "xp"), "b": ("xn", "wb"), "c": ("wc", "xp"), "d": ("xn", "wd")},
+                      ends_at="top", body_side="bottom")
     # CM sense, each half's string the mirror image of the other's
     count = res["rsense"]["series"]
     sense = "ef" * (count // 2) + "e" + "g" * res["rsense_bottom"]["series"] + "f" + "ef" * (count // 2)
     narrow = resistors("rnet_sense", res["rsense"], sense,
-                       {"e": ("vs", "vop"), "f": ("vs", "von"), "g": ("vs", "vss")})
+                       {"e": ("vs", "vop"), "f": ("vs", "von"), "g": ("vs", "vss")},
+                       body_side="bottom")
     divider = interleave({"h": res["rdiv_top"]["series"], "j": res["rdiv_bottom"]["series"],
                           "i": res["rdiv_mid"]["series"]})
     divider = resistors("rnet_divider", res["rdiv_top"], divider,
                         {"h": ("vdd", "vxref"), "i": ("vxref", "vcmref"), "j": ("vss", "vcmref")})
-    placed, _ = stack(cell, [(wide, "xw", {}), (divider, "xd", {}), (narrow, "xs", {})])
+    placed = pack(cell, [("middle", (upper, "xwu", {})), ("middle", (lower, "xwl", {})),
+                         ("sides", (narrow, "xs", {}), (divider, "xd", {}))], HALF_WIDTH)
     trunks = route(cell, placed, widths={"vdd": POWER_WIDTH, "vss": POWER_WIDTH})
     label(cell, "sh_tia_rnet", trunks)
+    cell.fill = fill(cell, placed)
     return cell
 
 
@@ -793,7 +1389,9 @@ def main(argv):
     checks = []
     for cell in (cmfb(sizes), rnet(sizes), amp(sizes)):
         cell.write(folder)
-        print(f"wrote {folder / cell.name}.gds")
+        box = cell.bbox()
+        print(f"wrote {folder / cell.name}.gds: {box.width / 1000:g} x {box.height / 1000:g} um, "
+              f"rows and arrays {cell.fill:.1%} of it")
         checks += write_matched(cell, folder / "matched")
     (folder / "matched" / "checks.txt").write_text("\n".join(checks) + "\n")
     print(f"wrote {len(checks)} matched groups into {folder / 'matched'}")
