@@ -504,3 +504,114 @@ findings, what was done with each and what covers it (S1 to S7):
      - The loop model reads the built units; the search table now prints
        them beside the target.
      - size.py's search table.
+
+Review of the packed floorplan
+------------------------------
+
+The packing of the sub-cells (issue 19) follows the architecture's Floorplan
+section, which already asked for rows side by side, but it split rows,
+moved Rc's ends and the Cc tabs, and changed the routing, so its plan went
+to one reviewer with no part in it, given only the specification's limits,
+the architecture's Floorplan and Area and power budgets sections, and a
+page describing the change with its figures. The review was made after the
+drawing was built, while ``make assembled`` ran on it; the plan it read
+listed the servo loads at the bottom of the amplifier, where the drawing
+has them at the top. Its nine findings, what was done with each and what
+covers it (P1 to P9):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - serious
+     - Hold drift is not measured on the packed drawing, and D now carries
+       more wiring, unequal between the halves.
+     - Measured: ``make assembled`` on the packed sub-cells (commit
+       1c4037a) gives hold_drift 0.055 / 0.102 / 0.078 mV with capacitance
+       alone at tt / ss_125c_1v62 / ff_m40c_1v98 (0.031 / 0.069 / 0.044 mV
+       on the column drawing) and 0.061 mV with wire resistance at tt;
+       pedestal_corners -0.038 / -0.036 / -0.040 mV, and -0.396 mV with
+       wire resistance (-0.949 mV before). D differs by 0.7 fF between
+       the halves in the drawing as built (the page's 1.3 fF was of an
+       earlier routing).
+     - ``make assembled`` (hold_drift, pedestal_corners at three corners);
+       the wiring lines of ``make check-coupling``.
+   * - P2
+     - serious
+     - The bias rows lie between M12x and the sinks, so X is not short.
+     - Not changed. X measures 193.1 / 195.8 fF against 194.6 / 192.6 fF
+       in the column drawing. Below the sink degeneration, which spans the
+       cell's width, the bias rows would send about twenty nets, among
+       them xs and vbn, round the two ends of that array.
+     - The wiring lines of ``make check-coupling``; pm_dm on the extracted
+       sub-cells in CI.
+   * - P3
+     - moderate
+     - Groups matched between the halves left the axis as mirrored side
+       items.
+     - Only the X filter resistor was such a group (a b b a on the axis);
+       it feeds the servo pair's gate and carries no DC current, so its
+       mismatch moves no operating point. The local and servo loads and
+       the servo pairs are groups within one half, and the servo
+       capacitors are not matched. Not changed.
+     - ``make check-centroid`` (24 groups); pedestal_offset with mismatch
+       samples on the assembly.
+   * - P4
+     - moderate
+     - The resistor network's sense string left the axis; vop and von reach
+       it on unequal wires.
+     - Not changed: the two strings interleave in one array on one
+       centroid, and the wires differ by some tens of micrometres of met3,
+       ohms against strings of megaohms (seven units of 50 um x 0.35 um
+       a half).
+     - LVS; pedestal_corners on the wire-resistance assembly.
+   * - P5
+     - moderate
+     - The halves' check bounds the difference of the clock couplings,
+       not their size, which drives the common-mode drift.
+     - Reported: ck2 now runs past M4 and M12 to the hold-reserve switches
+       and couples 0.75 fF into each D (0.36 fF before) and 0.28 / 0.32 fF
+       into X (0.17 / 0.20 fF). Not changed in this drawing; the drift on
+       the assembly measures the effect.
+     - The table of ``make check-coupling``; hold_drift on the assembly.
+   * - P6
+     - moderate
+     - Rows of one ring share their taps, so the clock generator's delay
+       row shares a vss side with S2.
+     - Not changed. The extraction that signoff runs models no substrate
+       noise, so no run here measures it; in the column drawing the same
+       rows sat 2 um apart on one substrate.
+     - Not covered: no check of the project models substrate coupling.
+   * - P7
+     - moderate
+     - Quiet trunks may run 1 um from a net with no mirror image (3 um
+       before).
+     - Kept: the corridors beside the clock zone have no room for 3 um,
+       and the clocks keep 3 um. The differential effect of every
+       neighbour together is what pedestal_corners measures.
+     - pedestal_corners on the assembly; the clock table of ``make
+       check-coupling``.
+   * - P8
+     - moderate
+     - Supply trunks fall back to 0.34 um where 1.5 um has no room; the
+       halves' vss drops may differ.
+     - Not changed. The whole block draws 0.34 mA; the kit's
+       electromigration rule was not applied here. The vss drop of each
+       half shows as offset on the wire-resistance assembly: -0.396 mV at
+       tt, against -0.949 mV with the two long vss trunks of the column
+       drawing.
+     - pedestal_corners and the pedestal of ``make assembled`` at tt with
+       wire resistance.
+   * - P9
+     - minor
+     - Row cells of the three sub-cells could share a name in the top
+       cell's GDS.
+     - The rows are named after their sub-cell (amp\_, rnet\_, cmfb\_), and
+       a cell refuses two different cells of one name in its hierarchy.
+     - ``tests/test_cell.py``; LVS of the top cell (issue 20).

@@ -32,6 +32,20 @@ def test_cmfb_is_drawn_1600_pixels_wide(tmp_path):
     assert width == 1600 and height > 0
 
 
+def test_width_sets_the_pixels_across(tmp_path):
+    assert CMFB.is_file(), f"no {CMFB}: run make views"
+    assert picture(CMFB, tmp_path, "--width", 700).returncode == 0
+    width, height = struct.unpack(">II", (tmp_path / "sh_tia_cmfb.png").read_bytes()[16:24])
+    print(f"{width} x {height} px")
+    assert width == 700 and height > 0
+
+
+def test_a_width_under_one_pixel_fails(tmp_path):
+    done = picture(CMFB, tmp_path / "out", "--width", 0)
+    assert done.returncode != 0 and "at least one pixel" in done.stderr
+    assert not (tmp_path / "out").exists()
+
+
 def test_missing_gds_fails(tmp_path):
     done = picture(tmp_path / "absent.gds", tmp_path / "out")
     assert done.returncode != 0

@@ -51,10 +51,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the top cell of each GDS file as a PNG.")
     parser.add_argument("gds", nargs="+", type=Path, help="GDS files")
     parser.add_argument("out", type=Path, help="folder for the pictures")
+    parser.add_argument("--width", type=int, default=WIDTH, help="pixels across (default 1600)")
     args = parser.parse_args(argv)
 
     try:
         # check every input before drawing any
+        if args.width < 1:
+            raise PictureError(f"a picture needs a width of at least one pixel, not {args.width}")
         properties = layer_properties()
         missing = [str(path) for path in args.gds if not path.is_file()]
         if missing:
@@ -69,7 +72,7 @@ def main(argv=None):
         for gds in args.gds:
             png = args.out / f"{gds.stem}.png"
             print(f"drawing {gds} into {png}")
-            width, height = render(lay, gds, properties, png)
+            width, height = render(lay, gds, properties, png, args.width)
             print(f"wrote {png} ({width} x {height} px)")
     except PictureError as error:
         print(f"picture: {error}", file=sys.stderr)

@@ -92,6 +92,11 @@ cell.pin("b", "inout", "met1", ring.sides["bottom"])
 cell.write("build/mine")     # my_nfet.gds, my_nfet.spice, my_nfet.pins
 ```
 
+A cell placed into another with `Cell.place` (or `route.Placed`) stays a
+cell of its own in the GDS, referenced where it is placed; its shapes are
+also copied into the parent's list, which the routers and checks read. Two
+different cells of one name in one hierarchy are refused.
+
 `mos_row` draws one row of fingers on a continuous diffusion. You give the
 gate net and the side of its gate bar (`n` above the row, `s` below,
 `both` for a contact at each end) for each finger, and the net of each of the n + 1 diffusion columns. Fingers
@@ -158,9 +163,10 @@ names both pins, the layer and the other net, and a refused `connect`
 draws nothing. A run onto a pin that does not exist raises `RouteError`
 with the pins the cell has.
 
-There is no autorouter: `blocks/sh_tia/layout.py` gives every net one
-vertical met3 trunk and joins each terminal to it straight, with `run` and
-`via_stack`, so the net check of `connect` does not cover its trunks.
+There is no general autorouter: `blocks/sh_tia/layout.py` joins each group
+of a net's terminals that one x reaches by a vertical met3 trunk, and the
+trunks of a net by horizontal met4 straps, with `via_stack` and its own
+rectangles, so the net check of `connect` does not cover them; LVS does.
 
 ### Narrow devices
 

@@ -22,13 +22,27 @@ LVS compares each layout with the schematic that `netlist.py` writes into
 
 ## Structure
 
-Every sub-cell is a column of rows. A row holds the fingers of one or a few
-devices in one diffusion strip, inside a guard ring of its own: a p+ ring on
-vss around NMOS rows and resistor arrays, and an n+ ring in an n-well around
-PMOS rows, on vdd or, for the CMFB input pair, on its tail node tc. Rows
-are placed 2 um apart, top to bottom, each centred on x = 0. That line is
-the axis of symmetry between the two halves of the block: the p half of
-every matched pair lies mirrored or interleaved with the n half about it.
+A row holds the fingers of one or a few devices in one diffusion strip,
+inside a guard ring of its own: a p+ ring on vss around NMOS rows and
+resistor arrays, and an n+ ring in an n-well around PMOS rows, on vdd or,
+for the CMFB input pair, on its tail node tc. Each row and array is a GDS
+cell of its own, and the sub-cell places them, so that the GDS keeps that
+hierarchy (the sub-cell's own cell holds only the routing).
+
+The rows are packed side by side about one vertical axis, x = 0, which is
+the axis of symmetry between the two halves of the block. `layout.py`
+places them top down in the order that a plan lists them. A middle item is
+centred on the axis. A side pair puts the p half's item left of the axis
+and the n half's right; the n half's row is drawn by the same generator as
+the p half's and mirrored, and the two take the highest place where both
+fit. Every item rises until it meets an item above it. Two rows of the
+same ring touch, so that their taps merge into one shared side; any other
+two keep 0.4 um between bounding boxes (diff/tap.11 and each implant's
+own enclosure), or 1.4 um between two n-wells of different nets
+(nwell.2a). In the amplifier no item lies more than 88.5 um from the
+axis, and the rows that the clock trunks join keep side items 16 um from
+it, which leaves a corridor on each side of the clock zone for their own
+trunks.
 
 Inside a row the metal is met1 and met2. Each diffusion net has a met2 strip
 along the row, each gate net a met2 line over its gate bars, and the ring is
@@ -36,24 +50,33 @@ met1. The strip of a p-half net lies as far from the top of its row as the
 strip of its n-half twin from the bottom, and in rows that hold both halves
 the gates of the n half are contacted below the row where those of the p
 half are contacted above, so that both halves of a row see the same metal
-around them. Between rows every net has one vertical met3 trunk, and the
-trunks of each p and n pair stand at x and -x; in the amplifier vss and
-vdd each have a second trunk at the mirror image of the first, joined to
-the same ring sides, so that both halves reach the supplies alike. Strips, gate lines
-and ring sides are carried along their own metal to the trunk, and a via
-stack joins them there. The units of a resistor array are linked on
-their heads and beyond them, and every end of a resistor is brought out
-past the link tracks on a met2 line of its net, so that no metal crosses a
-resistor body except within 0.5 um of its ends, where the head's contact
-meets it; the trunks of the amplifier keep off the bodies as well. Cc uses
-met3 and met4 only, and
-no other net's met3 comes within 1.4 um of it (capm.11, capm.2b). The ports
-are labelled on their trunks in the order of the schematic's subcircuit.
+around them.
+
+Between rows the nets run on vertical met3 trunks and horizontal met4
+straps. A strip, gate line or ring side may be carried along its own metal
+over its own row, to the middle of the gap to the item beside it (a row of
+the clock zone across its whole corridor), or past the row where nothing
+lies beside it. The terminals of a net fall into groups that one x reaches
+(a supply's while they share 8 um of x, top down), each group gets a met3
+trunk, and the trunks of one net are joined by met4 straps: 0.4 um wide,
+1.5 um for vss and vdd. Each strap lies at the y that joins the most
+separate parts of its net, and its trunks are carried on to it. The
+trunks of a p and n pair stand at x and -x wherever their groups mirror
+each other, and a quiet pair that finds no mirrored tracks stops the
+build. No trunk or strap crosses a resistor body or a Cc plate, no
+strap of a quiet net crosses the clock zone, and no other net's met3
+comes within 1.4 um of a Cc plate (capm.11, capm.2b). The ports are
+labelled on one trunk of their net, in the order of the schematic's
+subcircuit.
 
 Each end of a row has a dummy finger on a diffusion island of its own, with
 gate, source, drain and body on the body net, so that LVS drops it as a
 shorted device. A row whose neighbouring fingers meet on different nets
-gets a diffusion cut there.
+gets a diffusion cut there. The units of a resistor array are linked on
+their heads and beyond them, and every end of a resistor is brought out
+past the link tracks on a met2 line of its net, so that no metal crosses a
+resistor body except within 0.5 um of its ends, where the head's contact
+meets it.
 
 ## Matched devices
 
@@ -67,84 +90,231 @@ half its width in ABBA order, which LVS merges back into one device.
 
 | Group | Rows | Order |
 |---|---|---|
-| M1 of both halves | one, 40 fingers | groups of two p n n p ..., G of the p half contacted above the row, of the n half below |
+| M1 of both halves | one, 24 fingers | groups of two p n n p ..., G of the p half contacted above the row, of the n half below |
 | M2, hold-reserve sinks, vclamp leg, M4 bias leg | one NMOS row on vbn | palindrome around the diode mbn |
 | S1 | one row | the two dummies, then p n n p; every finger on its own island |
 | S2 with its dummy | one row | dummies p n p n, then p n n p n p n p (4 fingers and a 2-finger dummy a half); every finger on its own island |
 | hold-reserve switches | one row | p n n p, every finger on its own island |
 | M12, M12x | one row each | p n n p ... |
-| M4 with its diode | three rows | palindromes; the diode's odd finger in the middle of the first |
-| sinks | four rows | p n n p ..., alternate rows starting with the other half |
+| M4 with its diode | five rows of 10 to 12 fingers | palindromes, each with as many p as n fingers; the diode's odd finger in the middle of the first |
+| sinks | four rows, two a side | p n n p ..., each row holding both halves; the rows that start with the n half lie right of the axis |
 | local amplifier pairs | one row a half | ABBA |
-| servo pairs | one row a half | palindrome: ms2 in the middle, ms1 single fingers at the ends |
-| servo capacitors | four rows | one half a row |
+| local amplifier loads | one row a half | ABBA |
+| servo pairs | two rows a half | the second row the first reversed: ms1 and ms2 share a centroid across the two |
+| servo loads | two rows a half | A B over B A |
+| servo capacitors | three rows a half | one device |
 | PMOS bias mirror | one row | palindrome around the diode |
 | CMFB input pair | one row, well on tc | ABBA |
 
 The resistors come from unit arrays of one width each, with a dummy unit at
-each end. R1 and 2R1 of both halves share one array of 48 units of
-2.85 um x 20 um: the first 24 are abcbad dabcba twice (a 2R1 and c R1 of
-the p half, b and d of the n half), and the last 24 are the first 24
-reversed with each p resistor put for its n twin, so that the n half's
-units and its end lines are the mirror images of the p half's and all
-four resistors share the array's centre as their centroid. The sense
-strings of the two halves are mirror images of each other about the two
-units to vss (their end lines are not: both vs ends lie at the left end
-and the vop and von ends side by side at the right, which was left as it
-is: by hand those strings carry a few microamperes through some hundred
-kilohms), and the reference divider spreads its 5 bottom units and its
-middle unit evenly through the 34 top units. The 24 sink degeneration
-units of each half (six strings of four) are drawn the same way as R1 and
-2R1: p n n p for each pair of strings in the first half of the array, the
+each end. R1 and 2R1 of both halves take two arrays of 24 units of
+2.85 um x 20 um, stacked with their end lines facing each other: each
+array is abcbad dabcba (a 2R1 and c R1 of the p half, b and d of the n
+half) and then that order reversed with each p resistor put for its n
+twin, so that the n half's units and end lines are the mirror images of
+the p half's and all four resistors share the array's centre as their
+centroid. Each resistor has half of its units in each array, and four
+nets (wa to wd) join the halves between the arrays. The sense strings of
+the two halves are mirror images of each other about the two units to
+vss, and the reference divider spreads its 5 bottom units and its middle
+unit evenly through the 34 top units. The 24 sink degeneration units of
+each half (six strings of four) are drawn the same way as R1 and 2R1:
+p n n p for each pair of strings in the first half of the array, the
 mirror image with the halves swapped in the second, each pair of strings
 on one centroid. M4's two degeneration resistors (two units each) stand
 d e e d in the middle of the bias array, on one centroid; two units each
 cannot also lie at mirrored places, so the n4p end is the unit left of
 the axis and the n4n end the unit right of it, and their lines to the
-trunks differ by one unit pitch (3.35 um).
+trunks differ by one unit pitch (3.35 um). Rc of each half is three
+units; with an odd count the ends of a string lie on opposite sides of the
+array, so G leaves at the bottom, towards S1 and M1, and the Cc side at
+the top, beside the tabs of the Cc top plates. The X filter resistor of
+each half is an array of its own beside M4, the n half's the mirror image
+of the p half's.
 
 ## Floorplan of the amplifier
 
+![sh_tia_amp](pictures/sh_tia_amp.png)
+
 From the top:
 
-| Rows | Why there |
+| Items | Why there |
 |---|---|
-| Cc of the p half (left) and of the n half (right), mirror images about the axis | the top plate (through Rc to G) is met4 and the bottom plate, the output, is met3; nothing else runs above them |
-| Rc | short runs from Rc to G and to the top plate |
-| M1, then S1 | G joins Rc, M1 and S1 within three rows, so that its trunks are short |
-| clock generator and delay | between the switches that it drives: ck1 and ck1b reach S1 above, ck2 and ck2b S2 and the hold-reserve switches below |
-| S2, hold-reserve switches | S2 clamps D to vclamp, the reserve switch joins X to xs |
-| NMOS mirror on vbn, vclamp diode | M2 shares its output with M1; vbn is kept out of the clocks' rows |
-| M12x, M12, M4 | the first stage, around D and X |
-| bias and load resistors, local amplifiers, PMOS bias mirror | |
-| servo pairs, loads and capacitors, the X filter resistors | the slow loop, away from the fast nodes |
-| sinks, their degeneration, the ibias mirror | the largest matched devices at the bottom |
+| servo loads, two rows a side | full width, out of the way of every fast node |
+| Rc on the axis between the two Cc, a servo capacitor row each side | the Cc tabs and the C end of Rc meet above the plates, and G leaves Rc downwards |
+| M1, S1, clock generator, delay, S2 on the axis; the servo pairs, the vclamp diode, the servo tail and the ibias mirror beside them | G joins Rc, M1 and S1 within three rows; the clock generator lies between the switches that it drives |
+| M4, five rows, with the X filter arrays beside | D joins S1, S2, M4 and M12 along the axis |
+| M12, the hold-reserve switches, M12x, with the local amplifiers and their loads beside | X and xs meet M12, the switches and the local amplifiers' inputs |
+| NMOS mirror on vbn, PMOS mirror on vbp, the bias resistors, two servo capacitor rows each side | the bias network, below the first stage |
+| sinks, two rows a side | the largest matched devices |
+| sink degeneration | under the sinks, the full width of the cell |
 
 The clock trunks (trk, its inverse, ck1, ck2, their inverses, the delay
 node) run along the axis, within 6 um of it, from the clock generator to
-the gate bars of the switch rows next to it, and a met3 vss line on each
-side of them shields the trunks outside. No other trunk enters that band
+the gate bars of S1 above it and of S2 and the hold-reserve switches
+below it, and a met3 vss line on each side of them shields the trunks
+outside. The shields join the vss ring sides of the rows in that band and
+reach the rest of vss through straps. No other trunk enters the band
 where the clocks run, or within 3 um of their ends, and the trunks of the
 quiet nets (G, the Cc top plates, D, X and xs of both halves, as the
 architecture's Floorplan names them, and vbn, which the drift trace below
-named) keep 3 um from every clock trunk and from every trunk that has no
-mirror image. In each switch row the gate bars face the clock generator,
-so that no clock trunk crosses a strip, and the two gate nets of S1 and
-of S2 (switch and dummy) each reach their row in one bar. In the
-extraction a diffusion column at an end of a gate bar couples less to that
-clock than a column between two of its fingers: with the p fingers at the
-ends of the reserve switches' row, ck2 reached xp with 0.138 fF and xn with
-0.199 fF, and with the n fingers at the ends, 0.202 and 0.136 fF
-(`make check-coupling` on trial drawings while this floorplan was made).
-The nets at the ends of each bar are therefore chosen in pairs: vclamp at both ends of S2's bar, dp at one end and dn at
-the other of its dummies' bar, D at one end of S1's bar and G at the
-other, X at one end and xs at the other of the reserve switches'.
+named) keep 3 um from every clock trunk and 1 um from every trunk that has
+no mirror image. In each switch row the gate bars face the clock
+generator, so that no clock trunk crosses a strip, and the two gate nets
+of S1 and of S2 (switch and dummy) each reach their row in one bar. The
+nets at the ends of each bar are chosen in pairs (earlier trial drawings
+showed that a diffusion column at an end of a bar couples less to that
+clock than one between two fingers): vclamp at both ends of S2's bar, dp
+at one end and dn at the other of its dummies' bar, D at one end of S1's
+bar and G at the other, X at one end and xs at the other of the reserve
+switches'.
 
-The CMFB is three rows: the tail source, the input pair in its own n-well,
-and the NMOS load. The resistor network is three arrays: R1 and 2R1 at the
-top, the reference divider, and the sense strings.
+The CMFB is one shelf: the input pair in its own n-well on the axis, the
+tail source left of it and the NMOS load right of it.
 
-## Figures
+![sh_tia_cmfb](pictures/sh_tia_cmfb.png)
+
+The resistor network is the two arrays of R1 and 2R1 on the axis, the
+sense strings left of them and the reference divider right of them.
+
+![sh_tia_rnet](pictures/sh_tia_rnet.png)
+
+The pictures are written by `python3 blocks/sh_tia/picture.py --width 700`
+from the GDS that `make views` builds on commit 1c4037a (`make pictures`
+draws the same at 1,600 pixels into `build/`).
+
+## Packing
+
+The figures of this section come from `make views` and
+`signoff run signoff/sh_tia.toml --only drc,lvs,pex` on commit 1c4037a
+(cores 2 to 7), against the same run on commit a62e1c9, the last drawing
+as one column of rows.
+
+| Cell | Outline (um) | Area (um2) | Rows and arrays | Fill | Column drawing (a62e1c9) |
+|---|---|---|---|---|---|
+| sh_tia_amp | 176.5 x 281.9 | 49,774 | 37,714 um2 | 75.8 % | 206.6 x 635.0 um, 131,220 um2, 26 % |
+| sh_tia_rnet | 159.7 x 60.0 | 9,578 | 7,843 um2 | 81.9 % | 170.2 x 119.8 um, 20,395 um2, 37 % |
+| sh_tia_cmfb | 37.1 x 8.7 | 322 | 250 um2 | 77.7 % | 17.0 x 26.7 um, 452 um2, 55 % |
+
+`layout.py` prints each sub-cell's outline and fill as it writes it, and
+a test holds every fill at 75 % or more. The rows and arrays of the
+amplifier grew from 34,000 to 37,700 um2, because the rows that were split
+to pack (M4, the servo pairs and loads, the local loads, the X filter,
+the servo capacitors) each carry a ring and dummies of their own. The
+GDS of the amplifier holds 50 cells: its own, with the 2,096 rectangles of
+the routing, and the 49 row and array cells that it references (one flat
+cell before). The three sub-cells pass DRC, LVS (491, 7 and 104 devices)
+and extraction;
+`make check-centroid` passes 24 of 24 groups and `make check-rings` 39 of
+39 files.
+
+Wiring capacitance of the quiet nodes (`make check-coupling` on the
+extracted amplifier with wire resistance; the sum of every capacitor
+between a net's pieces and any other node):
+
+| Node | Column drawing, p / n (fF) | Packed, p / n (fF) |
+|---|---|---|
+| G (gp, gn) | 29.7 / 25.0 | 26.8 / 24.4 |
+| Cc top plate (cp, cn) | 58.9 / 56.8 | 58.2 / 58.1 |
+| D (dp, dn) | 149.9 / 149.9 | 165.2 / 164.5 |
+| X (xp, xn) | 194.6 / 192.6 | 193.1 / 195.8 |
+| xs (xsp, xsn) | 47.8 / 47.6 | 48.3 / 48.8 |
+
+G is shorter because Rc now sends G down towards S1 and M1. D carries
+15 fF more: its trunk runs the same length from S1 to M12 along the axis,
+beside the clock zone, where the corridor holds the other trunks of those
+rows close to it, and it joins five M4 rows where three were. X is
+unchanged, although the sink rows start 65 um below M12 (the bias rows
+between them): they are shorter, two a side. The extracted amplifier
+holds 62,301 resistors and 2,512 capacitors (59,706 and 2,071 before),
+the straps adding to both.
+
+The clocks reach the quiet nodes as before except ck2, whose trunk now
+runs past the five M4 rows and M12 to the hold-reserve switches: it
+couples 0.748 / 0.745 fF into dp / dn (0.369 / 0.348 fF before) and
+0.278 / 0.319 fF into xp / xn (0.166 / 0.199 fF). The halves still agree
+within 0.05 fF for every clock and pair (35 of 35; ck2 into xp and xn
+differs by 0.041 fF, the nearest to the limit), and nothing reaches vbn.
+
+### Every row on the packed assembly
+
+`make assembled JOBS=6` on commit 1c4037a (12:19 to 13:10 UTC on cores 2 to
+7) ran every bench on the three extracted sub-cells wired by the
+schematic's top netlist: capacitance alone at the three corners, and wire
+resistance at tt (pedestal without mismatch samples there). Every row is
+met.
+
+| Row | Limit | Corner | Schematic | Capacitance | Wire resistance |
+|---|---|---|---|---|---|
+| thd_hold | at most -60 dB | tt | -85.1 | -85.52 | -85.59 |
+| | | ss_125c_1v62 | -91.61 | -93.95 | |
+| | | ff_m40c_1v98 | -84.27 | -85.11 | |
+| settling | at most 450 ns | tt | 199.3 | 214.7 | 215.8 |
+| | | ss_125c_1v62 | 250.0 | 281.8 | |
+| | | ff_m40c_1v98 | 170.6 | 182.6 | |
+| pm_dm | at least 55 deg | tt | 81.13 | 76.16 | 76.50 |
+| | | ss_125c_1v62 | 81.68 | 76.33 | |
+| | | ff_m40c_1v98 | 79.20 | 74.02 | |
+| pm_cm | at least 45 deg | tt | 85.97 | 85.65 | 85.47 |
+| | | ss_125c_1v62 | 86.08 | 85.83 | |
+| | | ff_m40c_1v98 | 85.85 | 85.46 | |
+| supply_current | at most 700 uA | tt | 325.0 | 325.7 | 326.1 |
+| | | ss_125c_1v62 | 311.7 | 312.2 | |
+| | | ff_m40c_1v98 | 341.3 | 342.4 | |
+| hold_drift | at most 1 mV | tt | 0.0557 | 0.0545 | 0.0613 |
+| | | ss_125c_1v62 | 0.0833 | 0.1024 | |
+| | | ff_m40c_1v98 | 0.0288 | 0.0775 | |
+| pedestal_offset | within 10 mV | tt, mean -/+ 3 sigma of 40 samples | -6.47 to 7.10 | -6.53 to 6.33 | |
+| pedestal_corners | within 10 mV | tt | 0.000 | -0.0379 | -0.396 |
+| | | ss_125c_1v62 | 0.000 | -0.0356 | |
+| | | ff_m40c_1v98 | 0.000 | -0.0398 | |
+| thd_hold_1v5 (stretch) | at most -60 dB | tt | -85.64 | -87.21 | -87.67 |
+| | | ss_125c_1v62 | -87.75 | -85.02 | |
+| | | ff_m40c_1v98 | -81.37 | -83.48 | |
+| hold_isolation | at most 1 mV | tt | 0.043 | 0.0364 | 0.0667 |
+| | | ss_125c_1v62 | 0.0765 | 0.0782 | |
+| | | ff_m40c_1v98 | 0.027 | 0.0109 | |
+
+Against the column drawing on the same sizes (`make assembled` of commit
+9b49278, `doc/sh_tia.md`), hold_drift on the capacitance-only assembly rose
+from 0.031 / 0.069 / 0.044 mV to 0.055 / 0.102 / 0.078 mV, within the
+0.5 mV that the design keeps for drift and the 1 mV limit. Which node moved it was not traced (`make trace` would take each
+group of nets out in turn); ck2's coupling into D, twice what it was,
+is the first lead. The wire-resistance pedestal at tt fell from -0.949 mV
+to -0.396 mV: vss now reaches the rows through many trunks and 1.5 um
+straps instead of two long trunks, and the offset of its wiring is less
+than half of what it was. pm_dm on the extracted sub-cells with wire
+resistance, as CI runs it, reads 76.5 / 76.7 / 74.4 deg and pm_cm
+85.5 / 85.7 / 85.2 deg at tt / ss_125c_1v62 / ff_m40c_1v98
+(`signoff run --only spec` of the same tree), against 76.4 / 76.5 / 74.2
+and 85.6 / 85.7 / 85.4 deg before.
+
+The acceptance faults on the packed drawing (`signoff run --only faults`
+of the same tree, cores 0 and 1, 1,592 s): cc_open takes pm_dm to -24.4 /
+-38.5 / -19.7 deg, caught; s1_stuck_closed drifts 530.8 / 513.6 /
+526.2 mV on the schematic, caught; rc_shorted keeps 60.3 / 60.0 / 58.8 deg
+of pm_dm, not caught, listed; mirror_halved reads 285.7 / 332.7 /
+241.2 ns of settling on the schematic (the top cell has no layout), not
+caught, listed. rc_shorted's patch changed with the drawing: Rc stays in
+the layout, dangling from G, and the Cc top plate joins G, its tab moved
+below the plates.
+
+### Area of the block
+
+The three sub-cells' outlines add up to 59,674 um2. Placed about one axis
+with the resistor network and the CMFB side by side under the amplifier
+and 1.5 um between cells, their bounding box is about 198 um x 343 um,
+68,000 um2, before the top cell's own wiring. The stretch row of the specification is 30,000 um2
+for all of sh_tia; the packed sub-cells reach about 2.0 to 2.3 times that.
+The architecture's Area and power budgets section prices the rest: the
+devices keep their matching area until the extracted top cell's mismatch
+runs show the margin for smaller sinks, degeneration, R1 and 2R1, and
+M4 (its third step, 22,100 um2 of rows and arrays).
+
+## Figures of the column drawing
+
+The figures from here on are of the drawing as one column of rows, before
+the packing of commit 1c4037a, except where a line says otherwise.
 
 The commits named e0a2223, d5d0cca, 9ba629a, 832a49f and 8b26037 in this
 section are those of the session that matched the halves (issue 17). Its
