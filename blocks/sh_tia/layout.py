@@ -252,13 +252,15 @@ def column_dx(child, edge, side, touch):
 
 def pack(cell, plan, half_width):
     """Place the items of plan in order: ("middle", item) centred on the
-    axis x = 0, ("sides", left, right) one item each side of it. An item
-    rises as far as the items placed before it allow (drop); a side item
-    takes, of the places where its inner edge meets the axis or an item
-    already placed on its side, the highest within half_width of the axis,
-    the innermost of equals. Items of one ring may touch; others keep
-    GAP. A row with align = (net, x) has its one terminal on net centred on
-    x instead of the middle."""
+    axis x = 0, ("sides", left, right) one item each side of it, and
+    ("sides", left, right, prefix) no higher than the top of the item
+    placed as prefix. An item rises as far as the items placed before it
+    allow (drop); a side item takes, of the places where its inner edge
+    meets the axis or an item already placed on its side, the highest
+    within half_width of the axis, the innermost of equals, and a pair of
+    one size takes mirrored places. Items of one ring may touch; others
+    keep their gap. A row with align = (net, x) has its one terminal on net
+    centred on x instead of the middle."""
     placed, boxes = [], []
 
     def put(item, dx, dy=None):
@@ -275,7 +277,7 @@ def pack(cell, plan, half_width):
             key = None
         boxes.append((box, outer.moved(dx, dy), key))
 
-    def best(item, side):
+    def best(item, side, ceiling=0):
         child = item[0]
         key = ring_key(child)
         edges = [(side * (GAP // 2), False)]
@@ -286,17 +288,17 @@ def pack(cell, plan, half_width):
                 edges.append((outer.x0 if side < 0 else outer.x1, True))
         options = []
         for edge, touch in edges:
-            if (edge - side * 0) * side < 0:
+            if edge * side < 0:
                 continue
             dx = snap_down(column_dx(child, edge, side, touch))
             box = child.bbox().moved(dx, 0)
             if box.x0 < -half_width or box.x1 > half_width or (box.x1 > 0 if side < 0 else box.x0 < 0):
                 continue
-            dy = drop(child, dx, 0, boxes)
-            options.append((-(dy + box.y1), abs(dx), dx))
+            dy = drop(child, dx, ceiling, boxes)
+            options.append((-(dy + box.y1), abs(dx), dx, dy))
         if not options:
             raise ValueError(f"{child.name}: no room within {half_width} nm of the axis")
-        return min(options)[2]
+        return min(options)[2:]
 
     def twin_place(left, right, ceiling=0):
         """(left dx, right dx, dy) with the right item the mirror image of
@@ -352,9 +354,9 @@ def pack(cell, plan, half_width):
                 put(right, mirrored_dx[1], mirrored_dx[2])
                 continue
             if left is not None:
-                put(left, best(left, -1))
+                put(left, *best(left, -1, ceiling))
             if right is not None:
-                put(right, best(right, 1))
+                put(right, *best(right, 1, ceiling))
     return placed
 
 

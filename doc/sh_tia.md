@@ -188,8 +188,9 @@ area in the old fingers, so the matching areas are unchanged (offset budget
 capacitors 48 x 5 um to 12 x 20 um, M2 12 to 8 fingers (its current). M12
 and M12x keep 8 and 20 fingers of 5 um, the only width they share with a
 count that their p n n p order allows; M4 and its diode keep 22 and 11
-fingers of 5 um, which the layout draws in three rows of a hand-made
-order; the unit mirrors and the switches keep their units. The extracted
+fingers of 5 um, which the layout draws in rows of a hand-made order
+(three rows when these sizes were chosen, five since the packing,
+`doc/layout.md`); the unit mirrors and the switches keep their units. The extracted
 amplifier holds 491 devices against 698 (LVS of `signoff run` on the sizes
 of 9b49278, against the CI run of 85b4681), and 59,705 resistors against
 84,513.
