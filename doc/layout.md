@@ -221,9 +221,13 @@ between a net's pieces and any other node):
 | xs (xsp, xsn) | 47.8 / 47.6 | 48.3 / 48.8 |
 
 G is shorter because Rc now sends G down towards S1 and M1. D carries
-15 fF more: its trunk runs the same length from S1 to M12 along the axis,
-beside the clock zone, where the corridor holds the other trunks of those
-rows close to it, and it joins five M4 rows where three were. X is
+15 fF more, though its trunk runs the same length from S1 to M12 along the
+axis. Most of D's capacitance lies inside M4's rows, between the drain
+strip and the source strip (n4p, 58.4 fF against 54.5) and the gate line
+(vb4, 37.0 fF against 39.0); split into five rows, M4 puts more ring
+sides beside the strips (vdd, 18.5 fF against 10.7), and in the corridor
+beside the clock zone vop's trunk runs near D's (4.6 fF, none before).
+These are the capacitors of dp in the same two extractions. X is
 unchanged, although the sink rows start 65 um below M12 (the bias rows
 between them): they are shorter, two a side. The extracted amplifier
 holds 62,301 resistors and 2,512 capacitors (59,706 and 2,071 before),
