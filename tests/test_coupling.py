@@ -139,7 +139,7 @@ def test_the_wiring_of_each_pair_matches_the_hand_sums(capsys):
 def test_the_wiring_counts_ground_and_not_the_pieces_of_one_net():
     wires = [coupling.Wire("C0", "dp__1", "dp__2", 5e-15), coupling.Wire("C1", "0", "dp__2", 2e-15),
              coupling.Wire("C2", "dn", "dp", 1e-15)]
-    assert coupling.wiring(wires) == pytest.approx({"dp": 3.0, "dn": 1.0, "0": 2.0})
+    assert coupling.wiring(coupling.couplings(wires)[0]) == pytest.approx({"dp": 3.0, "dn": 1.0, "0": 2.0})
 
 
 def test_the_wiring_judges_nothing(capsys):
@@ -158,7 +158,7 @@ def test_the_wiring_judges_nothing(capsys):
 def test_the_wiring_of_p_below_n_is_negative():
     wires = [coupling.Wire(f"C{index}", net, "vss", 1e-15) for index, net in enumerate(QUIET)]
     wires.append(coupling.Wire("C10", "gn__4", "0", 4e-16))
-    lines = coupling.wiring_lines(coupling.wiring(wires))
+    lines = coupling.wiring_lines(coupling.wiring(coupling.couplings(wires)[0]))
     assert wiring_row("\n".join(lines), "gp", "gn") == ["gp/gn", "1.0", "1.4", "-0.4"]
 
 

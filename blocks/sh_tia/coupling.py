@@ -57,16 +57,14 @@ def couplings(wires):
     return total, nets
 
 
-def wiring(wires):
-    """{net: fF} of every capacitor from a piece of the net to another node;
-    a capacitor between two pieces of one net adds nothing"""
-    total = defaultdict(float)
-    for wire in wires:
-        first, second = (node.split("__")[0] for node in (wire.first, wire.second))
-        if first != second:
-            total[first] += wire.farads * 1e15
-            total[second] += wire.farads * 1e15
-    return total
+def wiring(total):
+    """{net: fF} of every capacitor from a piece of the net to another node,
+    from the couplings between nets that couplings() summed"""
+    result = defaultdict(float)
+    for pair, farads in total.items():
+        for net in pair:
+            result[net] += farads
+    return result
 
 
 def wiring_lines(capacitance):
@@ -163,7 +161,7 @@ def main(argv):
         _, wires = read_netlist(netlist)
         total, nets = couplings(wires)
         lines, halves, into_vbn = report(total, nets)
-        wired = wiring_lines(wiring(wires))
+        wired = wiring_lines(wiring(total))
     except (OSError, UnicodeDecodeError, ReportError, CouplingError) as error:
         return cannot_read(netlist, error)
     print(f"coupling: {len(wires)} capacitors on {len(nets)} nets")

@@ -13,7 +13,7 @@ from coif.tech import DBU_UM, LABEL                           # noqa: E402
 from coif.primitives.mim import mim_array                     # noqa: E402
 from coif.primitives.resistors import resistor_array          # noqa: E402
 from coif.primitives.row import Terminal, Unit, device_row    # noqa: E402
-from coif.route import Placed, RouteError, run, via_stack     # noqa: E402
+from coif.route import Placed, RouteError, via_stack          # noqa: E402
 from coif.shapes import Rect, bounding, snap_down             # noqa: E402
 
 from netlist import PORTS                                     # noqa: E402
@@ -149,14 +149,7 @@ def capacitor(name, size, flip=False):
                       Terminal("bottom", "met3", bottom, y=bottom.y0 + 200)]
     cell.nets = {}
     cell.blockage = plate
-    if flip:
-        cell.shapes = [(layer, mirror_x(rect)) for layer, rect in cell.shapes]
-        for pin in cell.pins:
-            pin.rect = mirror_x(pin.rect)
-        cell.terminals = [Terminal(terminal.net, terminal.layer, mirror_x(terminal.rect),
-                                   terminal.stretch, terminal.y) for terminal in cell.terminals]
-        cell.blockage = mirror_x(plate)
-    return cell
+    return flipped(cell) if flip else cell
 
 
 def mirror_x(rect):
